@@ -1,0 +1,264 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 -220 0 0 {name=p3 lab=in}
+C {ipin.sym} -300 -180 0 0 {name=p4 lab=vin_ref}
+C {opin.sym} -300 -140 0 0 {name=p5 lab=pre_out}
+C {ipin.sym} -300 -100 0 0 {name=p6 lab=ib}
+C {ipin.sym} -300 -60 0 0 {name=p7 lab=pon}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB L=1 W=15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
+C {lab_pin.sym} 20 30 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {ib diode, 10 uA, 1/32 of the tail} 45 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MT L=1 W=480 nf=32 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 0 0 0 {name=l5 lab=ib}
+C {lab_pin.sym} 280 30 0 0 {name=l6 lab=tail}
+C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
+T {tail 320 uA, 0.25 V headroom at ss_cold} 305 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MA L=0.5 W=600 nf=30 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 0 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 540 30 0 0 {name=l10 lab=fa}
+C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
+T {input, gm 2.6 mS near weak inversion, cgg 1.2 pF} 565 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MR L=0.5 W=600 nf=30 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 0 0 0 {name=l13 lab=vin_f}
+C {lab_pin.sym} 800 30 0 0 {name=l14 lab=fb}
+C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=tail}
+C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vdd}
+T {reference side, matches MA} 825 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNA L=8 W=175 nf=7 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 0 0 0 {name=l17 lab=vbn}
+C {lab_pin.sym} 1060 -30 0 0 {name=l18 lab=fa}
+C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=fa_s}
+C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
+T {sink 175 uA, L 8 um for flicker noise} 1085 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNB L=8 W=175 nf=7 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 0 0 0 {name=l21 lab=vbn}
+C {lab_pin.sym} 1320 -30 0 0 {name=l22 lab=fb}
+C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=fb_s}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}
+T {sink 175 uA, 35 units of MNR} 1345 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RA W=17.5 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 170 0 0 {name=l25 lab=fa_s}
+C {lab_pin.sym} 0 230 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l27 lab=vss}
+T {0.16 V degeneration, 35 x RR} 45 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 260 200 0 0 {name=RB W=17.5 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 170 0 0 {name=l28 lab=fb_s}
+C {lab_pin.sym} 260 230 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 240 200 0 0 {name=l30 lab=vss}
+T {0.16 V degeneration, 35 x RR} 305 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MCA L=0.5 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 200 0 0 {name=l31 lab=vbnc}
+C {lab_pin.sym} 540 170 0 0 {name=l32 lab=pre_out}
+C {lab_pin.sym} 540 230 0 0 {name=l33 lab=fa}
+C {lab_pin.sym} 540 200 0 0 {name=l34 lab=vss}
+T {cascode, 15 uA} 565 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MCB L=0.5 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 200 0 0 {name=l35 lab=vbnc}
+C {lab_pin.sym} 800 170 0 0 {name=l36 lab=ob}
+C {lab_pin.sym} 800 230 0 0 {name=l37 lab=fb}
+C {lab_pin.sym} 800 200 0 0 {name=l38 lab=vss}
+T {cascode, 15 uA} 825 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MLA L=2 W=100 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 200 0 0 {name=l39 lab=ob}
+C {lab_pin.sym} 1060 230 0 0 {name=l40 lab=la}
+C {lab_pin.sym} 1060 170 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1060 200 0 0 {name=l42 lab=vdd}
+T {load 15 uA, low overdrive for noise} 1085 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MLB L=2 W=100 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 200 0 0 {name=l43 lab=ob}
+C {lab_pin.sym} 1320 230 0 0 {name=l44 lab=lb}
+C {lab_pin.sym} 1320 170 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 1320 200 0 0 {name=l46 lab=vdd}
+T {load diode through MLCB} 1345 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MLCA L=0.5 W=50 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=l47 lab=vbpc}
+C {lab_pin.sym} 20 430 0 0 {name=l48 lab=pre_out}
+C {lab_pin.sym} 20 370 0 0 {name=l49 lab=la}
+C {lab_pin.sym} 20 400 0 0 {name=l50 lab=vdd}
+T {load cascode} 45 380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 400 0 0 {name=MLCB L=0.5 W=50 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 400 0 0 {name=l51 lab=vbpc}
+C {lab_pin.sym} 280 430 0 0 {name=l52 lab=ob}
+C {lab_pin.sym} 280 370 0 0 {name=l53 lab=lb}
+C {lab_pin.sym} 280 400 0 0 {name=l54 lab=vdd}
+T {load cascode} 305 380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MP1 L=1 W=7.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 400 0 0 {name=l55 lab=ib}
+C {lab_pin.sym} 540 430 0 0 {name=l56 lab=vbn}
+C {lab_pin.sym} 540 370 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 540 400 0 0 {name=l58 lab=vdd}
+T {5 uA to the sink replica} 565 380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MNR L=8 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 400 0 0 {name=l59 lab=vbn}
+C {lab_pin.sym} 800 370 0 0 {name=l60 lab=vbn}
+C {lab_pin.sym} 800 430 0 0 {name=l61 lab=nr_s}
+C {lab_pin.sym} 800 400 0 0 {name=l62 lab=vss}
+T {sink replica, 1/35 of MNA} 825 380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=RR W=0.5 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 370 0 0 {name=l63 lab=nr_s}
+C {lab_pin.sym} 1040 430 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 1020 400 0 0 {name=l65 lab=vss}
+T {replica degeneration} 1085 380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MP2 L=1 W=7.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 400 0 0 {name=l66 lab=ib}
+C {lab_pin.sym} 1320 430 0 0 {name=l67 lab=vbnc}
+C {lab_pin.sym} 1320 370 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} 1320 400 0 0 {name=l69 lab=vdd}
+T {5 uA to the cascode bias} 1345 380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNC L=3 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l70 lab=vbnc}
+C {lab_pin.sym} 20 570 0 0 {name=l71 lab=vbnc}
+C {lab_pin.sym} 20 630 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l73 lab=vss}
+T {long diode puts the folding nodes near 0.45 V} 45 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MNP L=8 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 600 0 0 {name=l74 lab=vbn}
+C {lab_pin.sym} 280 570 0 0 {name=l75 lab=vbpc}
+C {lab_pin.sym} 280 630 0 0 {name=l76 lab=np_s}
+C {lab_pin.sym} 280 600 0 0 {name=l77 lab=vss}
+T {5 uA from the sink replica} 305 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=RP W=0.5 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 570 0 0 {name=l78 lab=np_s}
+C {lab_pin.sym} 520 630 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 500 600 0 0 {name=l80 lab=vss}
+T {matches RR} 565 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=MPC L=1.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 600 0 0 {name=l81 lab=vbpc}
+C {lab_pin.sym} 800 630 0 0 {name=l82 lab=vbpc}
+C {lab_pin.sym} 800 570 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 800 600 0 0 {name=l84 lab=vdd}
+T {narrow diode keeps MLA and MLB at 0.2 V} 825 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MPR L=4 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 600 0 0 {name=l85 lab=vin_ref}
+C {lab_pin.sym} 1060 570 0 0 {name=l86 lab=vin_ref}
+C {lab_pin.sym} 1060 630 0 0 {name=l87 lab=vin_f}
+C {lab_pin.sym} 1060 600 0 0 {name=l88 lab=vss}
+T {pseudo-resistor, off-state leakage gives tens of gohm} 1085 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 600 0 0 {name=l89 lab=pon}
+C {lab_pin.sym} 1320 570 0 0 {name=l90 lab=vin_ref}
+C {lab_pin.sym} 1320 630 0 0 {name=l91 lab=vin_f}
+C {lab_pin.sym} 1320 600 0 0 {name=l92 lab=vss}
+T {start-up bypass, closed while pon is high} 1345 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MF1 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l93 lab=vin_f}
+C {lab_pin.sym} 20 770 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 20 830 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l96 lab=vss}
+T {vin_ref filter capacitor} 45 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MF2 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 800 0 0 {name=l97 lab=vin_f}
+C {lab_pin.sym} 280 770 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 280 830 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 280 800 0 0 {name=l100 lab=vss}
+T {vin_ref filter capacitor} 305 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MF3 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 800 0 0 {name=l101 lab=vin_f}
+C {lab_pin.sym} 540 770 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 540 830 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 540 800 0 0 {name=l104 lab=vss}
+T {vin_ref filter capacitor} 565 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=MF4 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 800 0 0 {name=l105 lab=vin_f}
+C {lab_pin.sym} 800 770 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 800 830 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 800 800 0 0 {name=l108 lab=vss}
+T {vin_ref filter capacitor} 825 780 0 0 0.18 0.18 {}
+C {capa.sym} 1040 800 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1040 770 0 0 {name=l109 lab=pre_out}
+C {lab_pin.sym} 1040 830 0 0 {name=l110 lab=vss}
+C {capa.sym} 1300 800 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1300 770 0 0 {name=l111 lab=fa}
+C {lab_pin.sym} 1300 830 0 0 {name=l112 lab=vss}
+C {capa.sym} 0 1000 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 970 0 0 {name=l113 lab=fb}
+C {lab_pin.sym} 0 1030 0 0 {name=l114 lab=vss}
+C {capa.sym} 260 1000 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 260 970 0 0 {name=l115 lab=in}
+C {lab_pin.sym} 260 1030 0 0 {name=l116 lab=vss}
+C {capa.sym} 520 1000 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 520 970 0 0 {name=l117 lab=tail}
+C {lab_pin.sym} 520 1030 0 0 {name=l118 lab=vss}
