@@ -1,11 +1,13 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := preamp rescirc bias shaper_ota injector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test signoff pending clean
+.PHONY: all netlist test signoff check demo pending clean
 
-all: netlist
+all: netlist cosim
 
 netlist: $(NETLISTS)
 
@@ -14,9 +16,29 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $<
-	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+test: test-sequencer test-measure
+
+test-measure:
+	python3 -m unittest discover -s tests/measure -t . -v
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) -s pending; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: test signoff
+
+demo: all
+	signoff sim signoff/channel.toml chain --corner tt
 
 clean:
-	rm -rf build
+	rm -rf build spec
 
 -include rtl/rtl.mk

@@ -6,11 +6,6 @@ vleak leak_en 0 0
 
 .control
 set num_threads=1
-save vdd#branch vdd
-tran 10n 20u
-meas tran idd avg vdd#branch from=5u to=20u
-meas tran vsupply avg v(vdd) from=5u to=20u
-let power = -idd*vsupply*1e3
-echo "total_mw = $&power"
 .endc
+.include $ROOT/benches/measure/power.ctl
 .end

@@ -1,0 +1,115 @@
+import math
+import unittest
+
+from tests.measure.spice_run import run_deck
+
+BOLTZMANN = 1.380649e-23
+
+
+def parallel_rlc(resistance, capacitance, zeta):
+    inductance = (2 * zeta * resistance) ** 2 * capacitance
+    return ('iac 0 pre_out dc 0 ac 1\n'
+            f'r1 pre_out 0 {resistance}\nc1 pre_out 0 {capacitance}\nl1 pre_out 0 {inductance}')
+
+
+class Transimpedance(unittest.TestCase):
+    def test_peak_of_a_known_band_pass(self):
+        for resistance in (70e6, 35e6):
+            figures, _ = run_deck(parallel_rlc(resistance, 0.2e-12, 1.3), 'zt.ctl')
+            self.assertAlmostEqual(figures['rf_mohm'], resistance / 1e6, delta=resistance / 1e6 * 0.01)
+
+    def test_missing_output_node_prints_nothing(self):
+        figures, failed = run_deck('iac 0 other dc 0 ac 1\nr1 other 0 70meg', 'zt.ctl')
+        self.assertNotIn('rf_mohm', figures)
+        self.assertTrue(failed)
+
+
+class Damping(unittest.TestCase):
+    def test_known_damping_ratios(self):
+        for zeta in (1.3, 0.6, 2.2):
+            figures, _ = run_deck(parallel_rlc(70e6, 0.2e-12, zeta), 'damping.ctl')
+            self.assertAlmostEqual(figures['zeta'], zeta, delta=zeta * 0.02)
+
+    def test_response_without_a_band_prints_nothing(self):
+        figures, _ = run_deck('iac 0 pre_out dc 0 ac 1\nr1 pre_out 0 1meg', 'damping.ctl')
+        self.assertNotIn('zeta', figures)
+
+
+class Baseline(unittest.TestCase):
+    def shift(self, before, after):
+        circuit = f'vout pre_out 0 pwl(0 {before} 100u {before} 300u {after} 1.2m {after})'
+        return run_deck(circuit, 'baseline.ctl')[0]
+
+    def test_shift_magnitude_in_both_directions(self):
+        self.assertAlmostEqual(self.shift(0.700, 0.708)['shift_mv'], 8.0, delta=0.05)
+        self.assertAlmostEqual(self.shift(0.708, 0.700)['shift_mv'], 8.0, delta=0.05)
+        self.assertAlmostEqual(self.shift(0.700, 0.697)['shift_mv'], 3.0, delta=0.05)
+
+    def test_dead_output_prints_nothing(self):
+        figures = self.shift(0.0, 0.0)
+        self.assertNotIn('shift_mv', figures)
+
+
+class NoiseCharge(unittest.TestCase):
+    circuit = ('vq q_drive 0 dc 0 ac 1 pwl(0 0 10u 0 10.001u 40m)\n'
+               'r1 x 0 1k\nc1 x 0 {capacitance}\n'
+               'e1 sh_out mid x 0 1\ne2 mid 0 q_drive 0 {gain}')
+
+    def test_kt_over_c_against_a_known_gain(self):
+        temperature = 300.15
+        electrons = 4e-15 / 1.602177e-19
+        for capacitance, gain in ((1e-9, 0.5), (0.25e-9, 1.0)):
+            figures, _ = run_deck(self.circuit.format(capacitance=capacitance, gain=gain), 'noise.ctl')
+            noise = math.sqrt(BOLTZMANN * temperature / capacitance)
+            per_electron = gain * 40e-3 / electrons
+            self.assertAlmostEqual(figures['gain_uv_per_e'], per_electron * 1e6, delta=per_electron * 1e6 * 0.01)
+            self.assertAlmostEqual(figures['enc_e'], noise / per_electron, delta=noise / per_electron * 0.02)
+
+    def test_inverted_pulse_prints_no_charge(self):
+        figures, _ = run_deck(self.circuit.format(capacitance=1e-9, gain=-0.5), 'noise.ctl')
+        self.assertNotIn('enc_e', figures)
+
+
+class LoopGain(unittest.TestCase):
+    @staticmethod
+    def two_pole(unity_hz, pole_hz):
+        # gm into c gives unity_hz, the rc gives the second pole; the amplifier inverts
+        return ('lbreak in gate 1e6\ncinj gate inj 1\nvinj inj 0 dc 0 ac 1\n'
+                f'g1 0 n1 gate 0 1m\nc1 n1 0 {1e-3 / (2 * math.pi * unity_hz)}\nrleak n1 0 1e12\n'
+                f'e2 n2 0 n1 0 1\nr2 n2 n3 1k\nc2 n3 0 {1 / (2 * math.pi * pole_hz * 1e3)}\n'
+                'e3 in 0 n3 0 -1')
+
+    @staticmethod
+    def expected(unity_hz, pole_hz):
+        crossing = unity_hz
+        for _ in range(100):
+            crossing = unity_hz / math.sqrt(1 + (crossing / pole_hz) ** 2)
+        return 90 - math.degrees(math.atan(crossing / pole_hz)), crossing
+
+    def test_known_phase_margins(self):
+        for unity, pole in ((2e6, 2e6), (2e6, 20e6), (5e6, 3e6)):
+            margin, crossing = self.expected(unity, pole)
+            figures, _ = run_deck(self.two_pole(unity, pole), 'loop.ctl')
+            self.assertAlmostEqual(figures['pm_deg'], margin, delta=1.0)
+            self.assertAlmostEqual(figures['ugf_mhz'], crossing / 1e6, delta=crossing / 1e6 * 0.02)
+
+    def test_open_loop_below_unity_prints_nothing(self):
+        circuit = self.two_pole(2e6, 20e6).replace('g1 0 n1 gate 0 1m', 'g1 0 n1 gate 0 1n')
+        figures, _ = run_deck(circuit.replace('rleak n1 0 1e12', 'rleak n1 0 1e3'), 'loop.ctl')
+        self.assertNotIn('pm_deg', figures)
+
+
+class Power(unittest.TestCase):
+    def test_resistive_loads(self):
+        for volts, ohms in ((1.8, 3600), (1.7, 1700)):
+            figures, _ = run_deck(f'vdd vdd 0 {volts}\nrload vdd 0 {ohms}', 'power.ctl')
+            self.assertAlmostEqual(figures['total_mw'], volts ** 2 / ohms * 1e3, delta=1e-3)
+
+    def test_missing_supply_fails(self):
+        figures, failed = run_deck('vother other 0 1.8\nrload other 0 1k', 'power.ctl')
+        self.assertNotIn('total_mw', figures)
+        self.assertTrue(failed)
+
+
+if __name__ == '__main__':
+    unittest.main()
