@@ -32,3 +32,8 @@ Small time steps from a small tstep
 -----------------------------------
 
 A transient of 3.7 ms with tstep = 100 ns took 37,220 time points, because ngspice caps the largest step at tstep. With tstep = 10 us it took 646 points, and the edges of the bridges still force dense points around each strobe.
+
+Pseudo-resistor too weak against junction leakage
+-------------------------------------------------
+
+The first vin_ref filter used one nfet_01v8 with its gate on vin_ref, so it ran at Vgs = 0 and conducted only femtoamperes. The leakage of the junctions on the filter node (including the simulator's gmin of 1 pS on each) then pulled the filtered node, and with it the input node, from 0.30 V down to 0.10 to 0.19 V depending on the corner. Short and wide devices at Vgs = 0 did not help. The pseudo-resistor is now two 1 um x 20 um devices in series whose gate is set by a replica diode of 2000 times their W/L, fed with about 30 nA and sourced from vin_ref. They then sit in weak inversion at a known current density, the filter node stays within 1 mV of vin_ref at every corner, and the filter pole is 40 to 80 Hz. The filter contributes about 7% of the output noise power at tt.
