@@ -297,6 +297,9 @@ module test_sequencer_tb;
   end
 
   // the summary is printed last, also after $fatal
-  final $display("%0d passed, %0d failed", passed, failed);
+  final begin
+    $display("unknown_cycles = %0d", unknown_cycles);
+    $display("%0d passed, %0d failed", passed, failed);
+  end
 
 endmodule
