@@ -1,7 +1,7 @@
 bias block: start-up from a supply ramp, taps and power-on signal
 
 * supply ramp through the pad and grid resistance
-vsupply supply 0 dc {vdd} pwl(0 0 2u 0 12u {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 2u 0 3u {vdd})
 rsupply supply vdd 10
 
 xdut vdd 0 ib_pre ib_sh vbl vin_ref vsh pon bias
