@@ -211,61 +211,61 @@ C {lab_pin.sym} 1320 570 0 0 {name=l90 lab=vg_pr}
 C {lab_pin.sym} 1320 630 0 0 {name=l91 lab=vin_ref}
 C {lab_pin.sym} 1320 600 0 0 {name=l92 lab=vss}
 T {replica, 2000 times the pseudo-resistor w/l} 1345 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MPR1 L=20 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPH L=20 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l93 lab=ib}
+C {lab_pin.sym} 20 830 0 0 {name=l94 lab=vg_rt}
+C {lab_pin.sym} 20 770 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 20 800 0 0 {name=l96 lab=vdd}
+T {matches MPG, feeds the return mirror} 45 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MNH L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 800 0 0 {name=l93 lab=vg_pr}
-C {lab_pin.sym} 20 770 0 0 {name=l94 lab=vin_ref}
-C {lab_pin.sym} 20 830 0 0 {name=l95 lab=vin_p1}
-C {lab_pin.sym} 20 800 0 0 {name=l96 lab=vss}
-T {pseudo-resistor, two in series near 0.5 gohm} 45 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MPR2 L=20 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 800 0 0 {name=l97 lab=vg_pr}
-C {lab_pin.sym} 280 770 0 0 {name=l98 lab=vin_p1}
-C {lab_pin.sym} 280 830 0 0 {name=l99 lab=vin_f}
+C {lab_pin.sym} 240 800 0 0 {name=l97 lab=vg_rt}
+C {lab_pin.sym} 280 770 0 0 {name=l98 lab=vg_rt}
+C {lab_pin.sym} 280 830 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l100 lab=vss}
-T {second half, pole near 50 hz with the mos capacitors} 305 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1
+T {return mirror diode} 305 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MNT L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 800 0 0 {name=l101 lab=pon}
+C {lab_pin.sym} 500 800 0 0 {name=l101 lab=vg_rt}
 C {lab_pin.sym} 540 770 0 0 {name=l102 lab=vin_ref}
-C {lab_pin.sym} 540 830 0 0 {name=l103 lab=vin_f}
+C {lab_pin.sym} 540 830 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 540 800 0 0 {name=l104 lab=vss}
-T {start-up bypass, closed while pon is high} 565 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=MF1 L=20 W=20 nf=1 mult=1
+T {takes the replica current back out of vin_ref, whose tap is high impedance} 565 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=MPR1 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 800 0 0 {name=l105 lab=vin_f}
-C {lab_pin.sym} 800 770 0 0 {name=l106 lab=vss}
-C {lab_pin.sym} 800 830 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 760 800 0 0 {name=l105 lab=vg_pr}
+C {lab_pin.sym} 800 770 0 0 {name=l106 lab=vin_ref}
+C {lab_pin.sym} 800 830 0 0 {name=l107 lab=vin_p1}
 C {lab_pin.sym} 800 800 0 0 {name=l108 lab=vss}
-T {vin_ref filter capacitor} 825 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MF2 L=20 W=20 nf=1 mult=1
+T {pseudo-resistor, two in series near 0.5 gohm} 825 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MPR2 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 800 0 0 {name=l109 lab=vin_f}
-C {lab_pin.sym} 1060 770 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 1060 830 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1020 800 0 0 {name=l109 lab=vg_pr}
+C {lab_pin.sym} 1060 770 0 0 {name=l110 lab=vin_p1}
+C {lab_pin.sym} 1060 830 0 0 {name=l111 lab=vin_f}
 C {lab_pin.sym} 1060 800 0 0 {name=l112 lab=vss}
-T {vin_ref filter capacitor} 1085 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MF3 L=20 W=20 nf=1 mult=1
+T {second half, pole near 50 hz with the mos capacitors} 1085 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 800 0 0 {name=l113 lab=vin_f}
-C {lab_pin.sym} 1320 770 0 0 {name=l114 lab=vss}
-C {lab_pin.sym} 1320 830 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1280 800 0 0 {name=l113 lab=pon}
+C {lab_pin.sym} 1320 770 0 0 {name=l114 lab=vin_ref}
+C {lab_pin.sym} 1320 830 0 0 {name=l115 lab=vin_f}
 C {lab_pin.sym} 1320 800 0 0 {name=l116 lab=vss}
-T {vin_ref filter capacitor} 1345 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MF4 L=20 W=20 nf=1 mult=1
+T {start-up bypass, closed while pon is high} 1345 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MF1 L=20 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -274,18 +274,45 @@ C {lab_pin.sym} 20 970 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 20 1030 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l120 lab=vss}
 T {vin_ref filter capacitor} 45 980 0 0 0.18 0.18 {}
-C {capa.sym} 260 1000 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 260 970 0 0 {name=l121 lab=pre_out}
-C {lab_pin.sym} 260 1030 0 0 {name=l122 lab=vss}
-C {capa.sym} 520 1000 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 520 970 0 0 {name=l123 lab=fa}
-C {lab_pin.sym} 520 1030 0 0 {name=l124 lab=vss}
-C {capa.sym} 780 1000 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 780 970 0 0 {name=l125 lab=fb}
-C {lab_pin.sym} 780 1030 0 0 {name=l126 lab=vss}
-C {capa.sym} 1040 1000 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1040 970 0 0 {name=l127 lab=in}
-C {lab_pin.sym} 1040 1030 0 0 {name=l128 lab=vss}
-C {capa.sym} 1300 1000 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 970 0 0 {name=l129 lab=tail}
-C {lab_pin.sym} 1300 1030 0 0 {name=l130 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MF2 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 1000 0 0 {name=l121 lab=vin_f}
+C {lab_pin.sym} 280 970 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 280 1030 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 280 1000 0 0 {name=l124 lab=vss}
+T {vin_ref filter capacitor} 305 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MF3 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1000 0 0 {name=l125 lab=vin_f}
+C {lab_pin.sym} 540 970 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 540 1030 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 540 1000 0 0 {name=l128 lab=vss}
+T {vin_ref filter capacitor} 565 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1000 0 0 {name=MF4 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 1000 0 0 {name=l129 lab=vin_f}
+C {lab_pin.sym} 800 970 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 800 1030 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 800 1000 0 0 {name=l132 lab=vss}
+T {vin_ref filter capacitor} 825 980 0 0 0.18 0.18 {}
+C {capa.sym} 1040 1000 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1040 970 0 0 {name=l133 lab=pre_out}
+C {lab_pin.sym} 1040 1030 0 0 {name=l134 lab=vss}
+C {capa.sym} 1300 1000 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1300 970 0 0 {name=l135 lab=fa}
+C {lab_pin.sym} 1300 1030 0 0 {name=l136 lab=vss}
+C {capa.sym} 0 1200 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1170 0 0 {name=l137 lab=fb}
+C {lab_pin.sym} 0 1230 0 0 {name=l138 lab=vss}
+C {capa.sym} 260 1200 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 260 1170 0 0 {name=l139 lab=in}
+C {lab_pin.sym} 260 1230 0 0 {name=l140 lab=vss}
+C {capa.sym} 520 1200 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 520 1170 0 0 {name=l141 lab=tail}
+C {lab_pin.sym} 520 1230 0 0 {name=l142 lab=vss}
