@@ -53,7 +53,31 @@ The leakage emulator sources 2 x iref into in, as detector leakage does, because
 
 ## Results
 
-RESULTS
+All figures below come from one run of `signoff run signoff/channel.toml` on 2026-12-23, on the schematic netlists of every block with their estimated wire loads (no block is drawn yet). The first twelve rows hold locked limits of the specification, and the last seven are rows of the project's own.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Equivalent noise charge, zero leakage (e rms) | at most 500 | 437 | 452 | 453 | 426 |
+| Baseline shift 1 ms after a 0 to 2 nA leakage step (mV) | at most 10 | 0.52 | 3.13 | 4.14 | 0.34 |
+| Effective feedback resistance (MOhm) | 40 to 100 | 77.4 | 78.7 | 81.5 | 76.4 |
+| Feedback resistance sigma/mean, 30 fixed-seed mismatch samples | at most 0.08 | 0.022 | | | |
+| Preamplifier phase margin (deg) | at least 55 | 90.1 | 88.4 | 88.8 | 91.8 |
+| Supply power (mW) | at most 1 | 0.801 | | | |
+| Peak time of the last pulse of a 4 fC burst (us), typical row | 0.95 to 1.05 | 0.986 | | | |
+| Peak time of the last pulse of a 4 fC burst (us) | 0.65 to 1.35 | 0.986 | 1.187 | 1.223 | 0.780 |
+| Shaper amplifier phase margin (deg) | at least 55 | 80.5 | 72.0 | 80.5 | 84.8 |
+| Leakage loop damping ratio at 2.5 nA | at least 1 | 1.33 | 1.28 | 1.35 | 1.29 |
+| Bias start-up time (us) | at most 20 | 0.51 | 0.63 | 0.62 | 0.39 |
+| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | |
+| Input node dc level (V) | 0.27 to 0.35 | 0.311 | 0.305 | 0.302 | 0.321 |
+| Input-pair tail headroom (V) | at least 0.2 | 0.41 | 0.29 | 0.39 | 0.45 |
+| M4 headroom (V) | at least 0.15 | 0.33 | 0.21 | 0.33 | 0.36 |
+| Test charge through the channel at tp_step = 0.2 V (fC) | 3.4 to 4.6 | 4.01 | 4.23 | 4.20 | 3.82 |
+| Injector charge at tp_step = 0.2 V (fC) | 3.2 to 4.8 | 3.99 | 4.73 | 4.73 | 3.34 |
+| Leakage emulator current, on (nA) | 1.6 to 2.4 | 2.04 | 1.99 | 2.05 | 2.05 |
+| Leakage emulator current, off (pA) | at most 50 | 1.5 | 1.4 | 1.5 | 1.7 |
+
+The stretch goal of 350 e is missed at every corner. The shaper's integral nonlinearity, the model's agreement, the loop start-up, the sequencer's bench around the model and its OpenROAD flow are not built yet and stand in signoff/pending, with the drawn core and the datasheet.
 
 ## Sign-off
 
