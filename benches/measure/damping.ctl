@@ -1,5 +1,6 @@
 * damping ratio from the -3 dB band of the transimpedance, 1 A ac into the input node
 .control
+save pre_out
 ac dec 100 1 100meg
 let zt = mag(v(pre_out))
 meas ac zt_peak max zt

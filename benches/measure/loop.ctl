@@ -1,5 +1,6 @@
 * loop gain -v(in)/v(gate), the loop opened at the amplifier input gate
 .control
+save in gate
 ac dec 40 100 1g
 let loop = -v(in)/v(gate)
 let loop_db = db(loop)

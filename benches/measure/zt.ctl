@@ -1,5 +1,6 @@
 * peak of the transimpedance, with a 1 A ac current into the input node
 .control
+save pre_out
 ac dec 50 1 100meg
 let zt = mag(v(pre_out))
 meas ac zt_peak max zt
