@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-test: test-sequencer test-measure
+test: test-sequencer test-seq-measure test-measure
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -t . -v
