@@ -107,6 +107,15 @@ module test_sequencer_tb;
     leak_on = leak;
   endtask
 
+  // test_en low, new settings, then a clean rising edge with an empty log
+  task automatic raise_test_en(input int count, input int gap, input bit leak);
+    test_en = 1'b0;
+    set_burst(count, gap, leak);
+    wait_cycles(20);
+    clear_log();
+    test_en = 1'b1;
+  endtask
+
   // strobe rises every period and stays high for half of it
   task automatic check_train(input int count, input int gap, input string name);
     int period = (gap + 1) * Unit;
@@ -154,11 +163,7 @@ module test_sequencer_tb;
           "busy high from reset to the end of the held burst");
 
     // burst of three at burst_gap 0
-    test_en = 1'b0;
-    set_burst(3, 0, 1'b0);
-    wait_cycles(20);
-    clear_log();
-    test_en = 1'b1;
+    raise_test_en(3, 0, 1'b0);
     edge_cycle = cycle;
     wait_cycles(3 * Unit + 50);
     check_train(3, 0, "burst_gap 0");
@@ -171,22 +176,14 @@ module test_sequencer_tb;
     check(leak_rise.size() == 0, "no leak_en without leak_on");
 
     // burst of four at burst_gap 3
-    test_en = 1'b0;
-    set_burst(4, 3, 1'b0);
-    wait_cycles(20);
-    clear_log();
-    test_en = 1'b1;
+    raise_test_en(4, 3, 1'b0);
     wait_cycles(4 * 4 * Unit + 50);
     check_train(4, 3, "burst_gap 3");
     check(busy_fall.size() == 1 && busy_fall[0] >= strobe_rise[$] + 4 * Unit,
           "busy covers the last period at burst_gap 3");
 
     // test_en falling aborts a burst
-    test_en = 1'b0;
-    set_burst(5, 0, 1'b0);
-    wait_cycles(20);
-    clear_log();
-    test_en = 1'b1;
+    raise_test_en(5, 0, 1'b0);
     wait_cycles(Unit + 100);
     test_en = 1'b0;
     edge_cycle = cycle;
@@ -235,18 +232,10 @@ module test_sequencer_tb;
           "edge during the recovery wait fires when it ends");
 
     // burst_count 0 fires nothing, with and without leak_on
-    test_en = 1'b0;
-    set_burst(0, 0, 1'b0);
-    wait_cycles(20);
-    clear_log();
-    test_en = 1'b1;
+    raise_test_en(0, 0, 1'b0);
     wait_cycles(2 * Unit);
     check(strobe_rise.size() == 0 && busy_rise.size() == 0, "burst_count 0 fires none");
-    test_en = 1'b0;
-    set_burst(0, 0, 1'b1);
-    wait_cycles(20);
-    clear_log();
-    test_en = 1'b1;
+    raise_test_en(0, 0, 1'b1);
     wait_cycles(Settle + 2 * Unit);
     check(strobe_rise.size() == 0, "burst_count 0 with leak_on fires none");
     check(leak_rise.size() == 1 && busy_fall.size() == 1 && busy_fall[0] - leak_rise[0] >= Settle,
