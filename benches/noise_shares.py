@@ -8,7 +8,8 @@ import re
 import sys
 
 ENTRY = re.compile(r'^\s*onoise_total([._]\S+)\s*=\s*([-+0-9.eE]+)\s*$')
-GROUPS = (('vin_ref filter', ('xch.xcore.xpre.xmpr', 'xch.xcore.xpre.xmsw', 'xch.xcore.xpre.xmf')),
+VIN_REF_FILTER = ('xmpr', 'xmrp', 'xmpg', 'xmph', 'xmnh', 'xmnt', 'xmcp', 'xmcr', 'xmsw', 'xmf')
+GROUPS = (('vin_ref filter', tuple('xch.xcore.xpre.' + device for device in VIN_REF_FILTER)),
           ('bias block', ('xch.xbias.',)),
           ('shaper', ('xch.xsh.',)),
           ('resistance circuit', ('xch.xcore.xrc.',)),

@@ -34,6 +34,12 @@ class Shares(unittest.TestCase):
         self.assertAlmostEqual(groups['preamplifier'], 36.0, places=6)
         self.assertAlmostEqual(groups['shaper'], 64.0, places=6)
 
+    def test_pseudo_resistor_bias_counts_as_vin_ref_filter(self):
+        groups = noise_shares.group_shares({'xch.xcore.xpre.xmrp': 30.0, 'xch.xcore.xpre.xmnt': 10.0,
+                                            'xch.xcore.xpre.xma': 60.0})
+        self.assertAlmostEqual(groups['vin_ref filter'], 40.0, places=6)
+        self.assertAlmostEqual(groups['preamplifier'], 60.0, places=6)
+
     def test_garbled_summary_fails(self):
         with self.assertRaises(ValueError):
             noise_shares.shares(['onoise_total = 5.0e-04', 'garbage line'])
