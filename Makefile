@@ -5,7 +5,7 @@ CELLS := preamp rescirc bias shaper_ota injector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test signoff check demo pending clean
+.PHONY: all netlist test signoff check demo pending clean overload crossings
 
 all: netlist cosim
 
@@ -37,6 +37,13 @@ check: test signoff
 
 demo: all
 	signoff sim signoff/channel.toml chain --corner tt
+
+# records outside CI, gating nothing
+overload: all
+	@for corner in tt ss_cold; do signoff sim signoff/channel.toml overload --corner $$corner | grep '^overload'; done
+
+crossings: all
+	python3 sweeps/crossings.py
 
 clean:
 	rm -rf build spec
