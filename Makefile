@@ -5,9 +5,9 @@ CELLS := preamp rescirc bias shaper_ota injector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test signoff check demo pending clean overload crossings
+.PHONY: all netlist layout test signoff check demo pending clean overload crossings
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(NETLISTS)
 
@@ -17,6 +17,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# the drawn core's schematic for LVS, from the leaf netlists
+layout: build/layout/core.spice
+
+build/layout/core.spice: build/xschem/preamp.spice build/xschem/rescirc.spice spice/core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 test: test-sequencer test-seq-measure test-measure
 
