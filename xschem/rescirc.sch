@@ -198,6 +198,15 @@ C {lab_pin.sym} 1320 630 0 0 {name=l84 lab=vdd}
 C {lab_pin.sym} 1320 570 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1320 600 0 0 {name=l86 lab=vdd}
 T {filters m3 noise} 1345 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MSU L=20 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 800 0 0 {name=l95 lab=iref}
+C {lab_pin.sym} 1060 770 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 1060 830 0 0 {name=l97 lab=vcn}
+C {lab_pin.sym} 1060 800 0 0 {name=l98 lab=vss}
+T {start-up, on only while the iref node sits above vcn} 1085 780 0 0 0.18 0.18 {}
 C {capa.sym} 0 800 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 770 0 0 {name=l87 lab=ncp}
 C {lab_pin.sym} 0 830 0 0 {name=l88 lab=vss}
