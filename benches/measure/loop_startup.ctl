@@ -1,0 +1,118 @@
+* loop start-up, on vsupply, supply, vdd, pre_out, xch.vbl, xch.vin_ref and xch.xcore.xpre.vin_f
+.control
+save supply vdd pre_out xch.vbl xch.vin_ref xch.xcore.xpre.vin_f
+
+* running state, from an operating point of its own
+op
+let level = -1
+let pre_op = -1
+let vbl_op = -1
+let vin_ref_op = -1
+let vin_f_op = -1
+let level = v(supply)
+let pre_op = v(pre_out)
+let vbl_op = v(xch.vbl)
+let vin_ref_op = v(xch.vin_ref)
+let vin_f_op = v(xch.xcore.xpre.vin_f)
+if level = -1 or pre_op = -1 or vbl_op = -1 or vin_ref_op = -1 or vin_f_op = -1
+  echo "loop_startup: the operating point is incomplete"
+  quit 1
+end
+if abs(pre_op - vbl_op) > 0.05
+  echo "loop_startup: the operating point has pre_out at $&pre_op V against vbl at $&vbl_op V, not the running state"
+  quit 1
+end
+echo "pre_op_v = $&pre_op"
+echo "vin_ref_op_v = $&vin_ref_op"
+echo "vin_f_op_v = $&vin_f_op"
+let level90 = 0.9 * level
+set level = "$&level"
+set level90 = "$&level90"
+set pre_op = "$&pre_op"
+set vin_ref_op = "$&vin_ref_op"
+set vin_f_op = "$&vin_f_op"
+set ramp_settle = -1
+set cycle_settle = -1
+
+* dead supply ramped in 10 us, no operating point
+alter @vsupply[pwl] = [ 0 0 10u $level ]
+tran 20u 30m 0 20u uic
+let t90 = -1
+let pre_end = -1
+let vin_ref_end = -1
+let vin_f_end = -1
+meas tran t90 when v(vdd)=$level90 rise=1
+meas tran pre_end find v(pre_out) at=30m
+meas tran vin_ref_end find v(xch.vin_ref) at=30m
+meas tran vin_f_end find v(xch.xcore.xpre.vin_f) at=30m
+let pre_off = abs(pre_end - $pre_op) * 1e3
+let vin_ref_off = abs(vin_ref_end - $vin_ref_op) * 1e3
+let vin_f_off = abs(vin_f_end - $vin_f_op) * 1e3
+if t90 = -1 or pre_end = -1 or vin_ref_end = -1 or vin_f_end = -1
+  echo "loop_startup: a measurement of the ramped run failed"
+else
+  if pre_off > 10 or vin_ref_off > 5 or vin_f_off > 5
+    echo "loop_startup: the ramped run ends $&pre_off mV off on pre_out, $&vin_ref_off mV on vin_ref and $&vin_f_off mV on vin_f"
+  else
+    let pre_error = abs(v(pre_out) - $pre_op)
+    let error_peak = -1
+    let settled = -1
+    meas tran error_peak max pre_error
+    if error_peak < 10m
+      echo "loop_startup: the ramped run never left the running state"
+    else
+      meas tran settled when pre_error=10m cross=last
+      let settle_ms = max(settled - t90, 0) * 1e3
+      echo "ramp_settle_ms = $&settle_ms"
+      set ramp_settle = "$&settle_ms"
+    end
+  end
+end
+
+* supply cycled from the running state, 10 ms off and a 1 ms ramp back
+alter @vsupply[pwl] = [ 0 $level 1m $level 1.01m 0 11.01m 0 12.01m $level ]
+tran 20u 42m 0 20u
+let t90 = -1
+let pre_start = -1
+let pre_end = -1
+let vin_ref_end = -1
+let vin_f_end = -1
+meas tran t90 when v(vdd)=$level90 rise=1
+meas tran pre_start find v(pre_out) at=0
+meas tran pre_end find v(pre_out) at=42m
+meas tran vin_ref_end find v(xch.vin_ref) at=42m
+meas tran vin_f_end find v(xch.xcore.xpre.vin_f) at=42m
+let start_off = abs(pre_start - $pre_op) * 1e3
+let pre_off = abs(pre_end - $pre_op) * 1e3
+let vin_ref_off = abs(vin_ref_end - $vin_ref_op) * 1e3
+let vin_f_off = abs(vin_f_end - $vin_f_op) * 1e3
+if t90 = -1 or pre_start = -1 or pre_end = -1 or vin_ref_end = -1 or vin_f_end = -1
+  echo "loop_startup: a measurement of the cycled run failed"
+else
+  if start_off > 1
+    echo "loop_startup: the cycled run starts $&start_off mV off the running state"
+  else
+    if pre_off > 10 or vin_ref_off > 5 or vin_f_off > 5
+      echo "loop_startup: the cycled run ends $&pre_off mV off on pre_out, $&vin_ref_off mV on vin_ref and $&vin_f_off mV on vin_f"
+    else
+      let pre_error = abs(v(pre_out) - $pre_op)
+      let error_peak = -1
+      let settled = -1
+      meas tran error_peak max pre_error
+      if error_peak < 10m
+        echo "loop_startup: the cycled run never left the running state"
+      else
+        meas tran settled when pre_error=10m cross=last
+        let settle_ms = max(settled - t90, 0) * 1e3
+        echo "cycle_settle_ms = $&settle_ms"
+        set cycle_settle = "$&settle_ms"
+      end
+    end
+  end
+end
+
+if $ramp_settle >= 0 and $cycle_settle >= 0
+  let settle_ms = max($ramp_settle, $cycle_settle)
+  echo "settle_ms = $&settle_ms"
+end
+.endc
