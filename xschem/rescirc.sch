@@ -219,3 +219,60 @@ C {lab_pin.sym} 520 830 0 0 {name=l92 lab=vss}
 C {capa.sym} 780 800 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 780 770 0 0 {name=l93 lab=iout}
 C {lab_pin.sym} 780 830 0 0 {name=l94 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MAS L=1 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 800 0 0 {name=l101 lab=vref}
+C {lab_pin.sym} 1320 770 0 0 {name=l102 lab=na}
+C {lab_pin.sym} 1320 830 0 0 {name=l103 lab=vsense}
+C {lab_pin.sym} 1320 800 0 0 {name=l104 lab=vss}
+T {settling aid sense, on once pre_out is about 0.3 V below vref} 1345 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MAD L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=l105 lab=na}
+C {lab_pin.sym} 20 970 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 20 1030 0 0 {name=l107 lab=na}
+C {lab_pin.sym} 20 1000 0 0 {name=l108 lab=vdd}
+T {sense mirror input} 45 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1000 0 0 {name=MAP L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 1000 0 0 {name=l109 lab=na}
+C {lab_pin.sym} 280 970 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 280 1030 0 0 {name=l111 lab=ng}
+C {lab_pin.sym} 280 1000 0 0 {name=l112 lab=vdd}
+T {four times the sense current against MAK} 305 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MAK L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1000 0 0 {name=l113 lab=iref}
+C {lab_pin.sym} 540 970 0 0 {name=l114 lab=ng}
+C {lab_pin.sym} 540 1030 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 540 1000 0 0 {name=l116 lab=vss}
+T {aid threshold, one iref} 565 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1000 0 0 {name=MAL L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 1000 0 0 {name=l117 lab=vgp}
+C {lab_pin.sym} 800 970 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 800 1030 0 0 {name=l119 lab=nl}
+C {lab_pin.sym} 800 1000 0 0 {name=l120 lab=vdd}
+T {limits the aid to about iref} 825 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=MAN L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1000 0 0 {name=l121 lab=ng}
+C {lab_pin.sym} 1060 970 0 0 {name=l122 lab=nl}
+C {lab_pin.sym} 1060 1030 0 0 {name=l123 lab=ncp}
+C {lab_pin.sym} 1060 1000 0 0 {name=l124 lab=vss}
+T {aid switch, an nfet so that no pmos junction leaks into cp} 1085 980 0 0 0.18 0.18 {}
+C {capa.sym} 1300 1000 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1300 970 0 0 {name=l125 lab=ng}
+C {lab_pin.sym} 1300 1030 0 0 {name=l126 lab=vss}
