@@ -2,6 +2,9 @@
 .control
 save pre_out
 tran 1u 1.2m
+let before = -1
+let after = -1
+let swing_low = -1
 meas tran before find v(pre_out) at=99u
 meas tran after find v(pre_out) at=1.1m
 meas tran swing_low min v(pre_out) from=100u to=1.1m

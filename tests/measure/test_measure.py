@@ -91,6 +91,11 @@ class Baseline(unittest.TestCase):
         figures = self.shift(0.0, 0.0)
         self.assertNotIn('shift_mv', figures)
 
+    def test_missing_output_fails(self):
+        figures, failed = run_deck('vout other 0 pwl(0 0.7 300u 0.708)', 'baseline.ctl')
+        self.assertTrue(failed)
+        self.assertNotIn('shift_mv', figures)
+
 
 class NoiseCharge(unittest.TestCase):
     circuit = ('vq q_drive 0 dc 0 ac 1 pwl(0 0 10u 0 10.001u 40m)\n'
