@@ -34,6 +34,9 @@ set vin_f_op = "$&vin_f_op"
 set ramp_settle = -1
 set cycle_settle = -1
 
+* Both runs must end within 10 mV of the running state on pre_out, and within 5 mV on vin_ref
+* and vin_f, which set the input node and so the tail headroom, or no settling time is printed.
+
 * dead supply ramped in 10 us, no operating point
 alter @vsupply[pwl] = [ 0 0 10u $level ]
 tran 20u 30m 0 20u uic
