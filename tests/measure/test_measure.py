@@ -12,15 +12,70 @@ def parallel_rlc(resistance, capacitance, zeta):
             f'r1 pre_out 0 {resistance}\nc1 pre_out 0 {capacitance}\nl1 pre_out 0 {inductance}')
 
 
+MARGIN_DEVICES = ('mna', 'mnb', 'mca', 'mcb', 'mla', 'mlb', 'mlca', 'mlcb')
+
+
+def with_margins(circuit, margins=None):
+    """Adds one pwl source per folding device as its vds - vdsat, 0.3 V unless margins gives its pwl."""
+    margins = margins or {}
+    lines = [circuit]
+    extra = 'tran 5n 2u\n'
+    for device in MARGIN_DEVICES:
+        lines.append(f'vm_{device} m_{device} 0 pwl({margins.get(device, "0 0.3 2u 0.3")})')
+        extra += f'let margin_{device} = v(m_{device})\n'
+    return '\n'.join(lines), extra
+
+
+def run_margins(circuit, margins=None):
+    circuit, extra = with_margins(circuit, margins)
+    return run_deck(circuit, 'zt.ctl', extra)
+
+
 class Transimpedance(unittest.TestCase):
     def test_peak_of_a_known_band_pass(self):
         for resistance in (70e6, 35e6):
-            figures, _ = run_deck(parallel_rlc(resistance, 0.2e-12, 1.3), 'zt.ctl')
+            figures, _ = run_margins(parallel_rlc(resistance, 0.2e-12, 1.3))
             self.assertAlmostEqual(figures['rf_mohm'], resistance / 1e6, delta=resistance / 1e6 * 0.01)
 
     def test_missing_output_node_prints_nothing(self):
-        figures, failed = run_deck('iac 0 other dc 0 ac 1\nr1 other 0 70meg', 'zt.ctl')
+        figures, failed = run_margins('iac 0 other dc 0 ac 1\nr1 other 0 70meg')
         self.assertNotIn('rf_mohm', figures)
+        self.assertTrue(failed)
+
+
+class SaturationMargin(unittest.TestCase):
+    # pre_out falls 60 mV in 100 ns from 1 us, so it is 45 mV down at 1.075 us
+    falling = '0 0.7 1u 0.7 1.1u 0.64 2u 0.64'
+
+    def margins(self, pre_out, margins):
+        return run_margins(f'vout pre_out 0 pwl({pre_out})', margins)
+
+    def test_known_margins_at_the_baseline_and_45_mv_below(self):
+        figures, _ = self.margins(self.falling, {'mca': '0 0.08 1u 0.08 1.1u 0.02 2u 0.02'})
+        self.assertAlmostEqual(figures['saturation_margin_v'], 0.08, delta=1e-4)
+        self.assertAlmostEqual(figures['saturation_margin_low_v'], 0.035, delta=2e-3)
+
+    def test_worst_device_changes_between_the_points_in_both_orders(self):
+        steady, falling = '0 0.05 2u 0.05', '0 0.2 1u 0.2 1.1u -0.04 2u -0.04'
+        for margins in ({'mna': steady, 'mla': falling}, {'mla': steady, 'mna': falling}):
+            figures, _ = self.margins(self.falling, margins)
+            self.assertAlmostEqual(figures['saturation_margin_v'], 0.05, delta=1e-4)
+            self.assertAlmostEqual(figures['saturation_margin_low_v'], 0.02, delta=2e-3)
+
+    def test_every_device_counts(self):
+        for device in MARGIN_DEVICES:
+            figures, _ = self.margins(self.falling, {device: '0 -0.01 2u -0.01'})
+            self.assertAlmostEqual(figures['saturation_margin_v'], -0.01, delta=1e-4, msg=device)
+
+    def test_rising_output_prints_no_low_margin(self):
+        figures, _ = self.margins('0 0.7 1u 0.7 1.1u 0.76 2u 0.76', {})
+        self.assertIn('saturation_margin_v', figures)
+        self.assertNotIn('saturation_margin_low_v', figures)
+
+    def test_missing_margins_fail(self):
+        figures, failed = run_deck('vout pre_out 0 pwl(' + self.falling + ')', 'zt.ctl', 'tran 5n 2u\n')
+        self.assertNotIn('saturation_margin_v', figures)
+        self.assertNotIn('saturation_margin_low_v', figures)
         self.assertTrue(failed)
 
 
