@@ -8,12 +8,18 @@ import re
 import sys
 
 ENTRY = re.compile(r'^\s*onoise_total([._]\S+)\s*=\s*([-+0-9.eE]+)\s*$')
-VIN_REF_FILTER = ('xmpr', 'xmrp', 'xmpg', 'xmph', 'xmnh', 'xmnt', 'xmcp', 'xmcr', 'xmsw', 'xmf')
-GROUPS = (('vin_ref filter', tuple('xch.xcore.xpre.' + device for device in VIN_REF_FILTER)),
-          ('bias block', ('xch.xbias.',)),
-          ('shaper', ('xch.xsh.',)),
-          ('resistance circuit', ('xch.xcore.xrc.',)),
-          ('preamplifier', ('xch.xcore.xpre.',)))
+PREAMP = 'xch.xcore.xpre.'
+PREAMP_GROUPS = (('input pair', ('xma', 'xmr')),
+                 ('folding sinks', ('xmna', 'xmnb', 'xra', 'xrb')),
+                 ('NMOS cascodes', ('xmca', 'xmcb')),
+                 ('PMOS loads and cascodes', ('xmla', 'xmlb', 'xmlca', 'xmlcb')),
+                 ('vin_ref filter', ('xmpr1', 'xmpr2', 'xmrp', 'xmpg1', 'xmpg2', 'xmqt1', 'xmqt2', 'xmqa', 'xmqb',
+                                     'xmph1', 'xmph2', 'xmnh', 'xmnt', 'xmcp', 'xmcr', 'xmsw',
+                                     'xmf1', 'xmf2', 'xmf3', 'xmf4')))
+BLOCKS = (('bias block', 'xch.xbias.'),
+          ('shaper', 'xch.xsh.'),
+          ('resistance circuit', 'xch.xcore.xrc.'),
+          ('preamplifier bias and tail', PREAMP))
 
 
 def device_name(key):
@@ -45,15 +51,24 @@ def shares(lines):
     return {name: 100.0 * power / total for name, power in contributions.items()}
 
 
+def group_of(name):
+    """Names the group of one device: the preamplifier's own groups by exact name, the blocks by path."""
+    if name.startswith(PREAMP):
+        device = name[len(PREAMP):]
+        for group, devices in PREAMP_GROUPS:
+            if device in devices:
+                return group
+    for group, prefix in BLOCKS:
+        if name.startswith(prefix):
+            return group
+    return 'other devices'
+
+
 def group_shares(device_shares):
     result = {}
     for name, share in device_shares.items():
-        for group, prefixes in GROUPS:
-            if any(name.startswith(prefix) for prefix in prefixes):
-                result[group] = result.get(group, 0.0) + share
-                break
-        else:
-            result['other devices'] = result.get('other devices', 0.0) + share
+        group = group_of(name)
+        result[group] = result.get(group, 0.0) + share
     return result
 
 

@@ -31,14 +31,24 @@ class Shares(unittest.TestCase):
 
     def test_groups(self):
         groups = noise_shares.group_shares(noise_shares.shares(SUMMARY.splitlines()))
-        self.assertAlmostEqual(groups['preamplifier'], 36.0, places=6)
+        self.assertAlmostEqual(groups['input pair'], 36.0, places=6)
         self.assertAlmostEqual(groups['shaper'], 64.0, places=6)
 
     def test_pseudo_resistor_bias_counts_as_vin_ref_filter(self):
-        groups = noise_shares.group_shares({'xch.xcore.xpre.xmrp': 30.0, 'xch.xcore.xpre.xmnt': 10.0,
-                                            'xch.xcore.xpre.xma': 60.0})
-        self.assertAlmostEqual(groups['vin_ref filter'], 40.0, places=6)
-        self.assertAlmostEqual(groups['preamplifier'], 60.0, places=6)
+        groups = noise_shares.group_shares({'xch.xcore.xpre.xmrp': 30.0, 'xch.xcore.xpre.xmqa': 5.0,
+                                            'xch.xcore.xpre.xmnt': 10.0, 'xch.xcore.xpre.xma': 55.0})
+        self.assertAlmostEqual(groups['vin_ref filter'], 45.0, places=6)
+        self.assertAlmostEqual(groups['input pair'], 55.0, places=6)
+
+    def test_groups_match_whole_device_names(self):
+        # xmrt1 and xmrp begin like xmr, xmnr like xmna
+        groups = noise_shares.group_shares({'xch.xcore.xpre.xmr': 40.0, 'xch.xcore.xpre.xmrt1': 7.0,
+                                            'xch.xcore.xpre.xmnr': 3.0, 'xch.xcore.xpre.xmna': 20.0,
+                                            'xch.xcore.xpre.xra': 10.0, 'xch.xcore.xpre.xmlcb': 20.0})
+        self.assertAlmostEqual(groups['input pair'], 40.0, places=6)
+        self.assertAlmostEqual(groups['preamplifier bias and tail'], 10.0, places=6)
+        self.assertAlmostEqual(groups['folding sinks'], 30.0, places=6)
+        self.assertAlmostEqual(groups['PMOS loads and cascodes'], 20.0, places=6)
 
     def test_garbled_summary_fails(self):
         with self.assertRaises(ValueError):
