@@ -109,7 +109,7 @@ C {lab_pin.sym} 1020 200 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} 1060 170 0 0 {name=l42 lab=fa}
 C {lab_pin.sym} 1060 230 0 0 {name=l43 lab=fa_s}
 C {lab_pin.sym} 1060 200 0 0 {name=l44 lab=vss}
-T {sink 210 uA, 42 units of MNR, vdsat near 0.13 V} 1085 180 0 0 0.18 0.18 {}
+T {sink 210 uA, 21 times MNR, vdsat near 0.13 V} 1085 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MNB L=4 W=420 nf=42 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,17 +118,17 @@ C {lab_pin.sym} 1280 200 0 0 {name=l45 lab=vbn}
 C {lab_pin.sym} 1320 170 0 0 {name=l46 lab=fb}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=fb_s}
 C {lab_pin.sym} 1320 200 0 0 {name=l48 lab=vss}
-T {sink 210 uA, 42 units of MNR, vdsat near 0.13 V} 1345 180 0 0 0.18 0.18 {}
+T {sink 210 uA, 21 times MNR, vdsat near 0.13 V} 1345 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RA W=21 L=72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 0 {name=l49 lab=fa_s}
 C {lab_pin.sym} 0 430 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l51 lab=vss}
-T {0.22 V degeneration, RR1 widened 21 times} 45 380 0 0 0.18 0.18 {}
+T {0.22 V degeneration, RR widened 21 times} 45 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 260 400 0 0 {name=RB W=21 L=72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 370 0 0 {name=l52 lab=fb_s}
 C {lab_pin.sym} 260 430 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 240 400 0 0 {name=l54 lab=vss}
-T {0.22 V degeneration, RR1 widened 21 times} 305 380 0 0 0.18 0.18 {}
+T {0.22 V degeneration, RR widened 21 times} 305 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MCA L=1 W=60 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {lab_pin.sym} 280 570 0 0 {name=l76 lab=lb}
 C {lab_pin.sym} 280 630 0 0 {name=l77 lab=ob}
 C {lab_pin.sym} 280 600 0 0 {name=l78 lab=vdd}
 T {load cascode} 305 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MP1 L=2 W=15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MP1 L=2 W=30 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -191,8 +191,8 @@ C {lab_pin.sym} 500 600 0 0 {name=l79 lab=tail_g}
 C {lab_pin.sym} 540 570 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 540 630 0 0 {name=l81 lab=vbn}
 C {lab_pin.sym} 540 600 0 0 {name=l82 lab=vdd}
-T {5 uA to the sink reference} 565 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNRC L=1 W=30 nf=1 mult=1
+T {10 uA to the sink reference, two units against mismatch} 565 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNRC L=1 W=60 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 800 570 0 0 {name=l84 lab=vbn}
 C {lab_pin.sym} 800 630 0 0 {name=l85 lab=nr_d}
 C {lab_pin.sym} 800 600 0 0 {name=l86 lab=vss}
 T {replica cascode, MNR sees the folding node} 825 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MNR L=4 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MNR L=4 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -209,278 +209,273 @@ C {lab_pin.sym} 1020 600 0 0 {name=l87 lab=vbn}
 C {lab_pin.sym} 1060 570 0 0 {name=l88 lab=nr_d}
 C {lab_pin.sym} 1060 630 0 0 {name=l89 lab=nr_s}
 C {lab_pin.sym} 1060 600 0 0 {name=l90 lab=vss}
-T {sink reference unit} 1085 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=RR1 W=1 L=72 model=res_high_po spiceprefix=X mult=1}
+T {sink reference, two units} 1085 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=RR W=1 L=72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 570 0 0 {name=l91 lab=nr_s}
-C {lab_pin.sym} 1300 630 0 0 {name=l92 lab=nr_m}
+C {lab_pin.sym} 1300 630 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 1280 600 0 0 {name=l93 lab=vss}
 T {reference degeneration, 1 um wide like RA in offset} 1345 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RR2 W=1 L=72 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 770 0 0 {name=l94 lab=nr_m}
-C {lab_pin.sym} 0 830 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} -20 800 0 0 {name=l96 lab=vss}
-T {second half} 45 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MP2 L=2 W=15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 L=2 W=15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 800 0 0 {name=l97 lab=tail_g}
-C {lab_pin.sym} 280 770 0 0 {name=l98 lab=vdd}
-C {lab_pin.sym} 280 830 0 0 {name=l99 lab=vbnc}
-C {lab_pin.sym} 280 800 0 0 {name=l100 lab=vdd}
-T {5 uA to the cascode bias} 305 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MNC L=1 W=1.6 nf=1 mult=1
+C {lab_pin.sym} -20 800 0 0 {name=l94 lab=tail_g}
+C {lab_pin.sym} 20 770 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 20 830 0 0 {name=l96 lab=vbnc}
+C {lab_pin.sym} 20 800 0 0 {name=l97 lab=vdd}
+T {5 uA to the cascode bias} 45 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MNC L=1 W=1.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 800 0 0 {name=l101 lab=vbnc}
-C {lab_pin.sym} 540 770 0 0 {name=l102 lab=vbnc}
-C {lab_pin.sym} 540 830 0 0 {name=l103 lab=nc_s}
-C {lab_pin.sym} 540 800 0 0 {name=l104 lab=vss}
-T {dense diode, folding node 60 mV over the sink floor} 565 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 780 800 0 0 {name=RC1 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 780 770 0 0 {name=l105 lab=nc_s}
-C {lab_pin.sym} 780 830 0 0 {name=l106 lab=nc_m1}
+C {lab_pin.sym} 240 800 0 0 {name=l98 lab=vbnc}
+C {lab_pin.sym} 280 770 0 0 {name=l99 lab=vbnc}
+C {lab_pin.sym} 280 830 0 0 {name=l100 lab=nc_s}
+C {lab_pin.sym} 280 800 0 0 {name=l101 lab=vss}
+T {dense diode, folding node 60 mV over the sink floor} 305 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 520 800 0 0 {name=RC1 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 770 0 0 {name=l102 lab=nc_s}
+C {lab_pin.sym} 520 830 0 0 {name=l103 lab=nc_m1}
+C {lab_pin.sym} 500 800 0 0 {name=l104 lab=vss}
+T {2.4 times RR, the folding node tracks the sink drop} 565 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 780 800 0 0 {name=RC2 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 770 0 0 {name=l105 lab=nc_m1}
+C {lab_pin.sym} 780 830 0 0 {name=l106 lab=nc_m2}
 C {lab_pin.sym} 760 800 0 0 {name=l107 lab=vss}
-T {1.18 times RR, the folding node tracks the sink drop} 825 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=RC2 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l108 lab=nc_m1}
-C {lab_pin.sym} 1040 830 0 0 {name=l109 lab=nc_m2}
+T {2.4 times RR, the folding node tracks the sink drop} 825 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=RC3 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 770 0 0 {name=l108 lab=nc_m2}
+C {lab_pin.sym} 1040 830 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1020 800 0 0 {name=l110 lab=vss}
-T {1.18 times RR, the folding node tracks the sink drop} 1085 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 800 0 0 {name=RC3 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 770 0 0 {name=l111 lab=nc_m2}
-C {lab_pin.sym} 1300 830 0 0 {name=l112 lab=vss}
-C {lab_pin.sym} 1280 800 0 0 {name=l113 lab=vss}
-T {1.18 times RR, the folding node tracks the sink drop} 1345 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP3 L=2 W=7.5 nf=1 mult=1
+T {2.4 times RR, the folding node tracks the sink drop} 1085 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MP3 L=2 W=7.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1000 0 0 {name=l114 lab=tail_g}
-C {lab_pin.sym} 20 970 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 20 1030 0 0 {name=l116 lab=vbp_n}
-C {lab_pin.sym} 20 1000 0 0 {name=l117 lab=vdd}
-T {2.5 uA to the load cascode bias} 45 980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MN3 L=2 W=5 nf=1 mult=1
+C {lab_pin.sym} 1280 800 0 0 {name=l111 lab=tail_g}
+C {lab_pin.sym} 1320 770 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 1320 830 0 0 {name=l113 lab=vbp_n}
+C {lab_pin.sym} 1320 800 0 0 {name=l114 lab=vdd}
+T {2.5 uA to the load cascode bias} 1345 780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MN3 L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1000 0 0 {name=l118 lab=vbp_n}
-C {lab_pin.sym} 280 970 0 0 {name=l119 lab=vbp_n}
-C {lab_pin.sym} 280 1030 0 0 {name=l120 lab=vss}
-C {lab_pin.sym} 280 1000 0 0 {name=l121 lab=vss}
-T {diode, no degeneration, so MNP needs little headroom} 305 980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MNP L=2 W=5 nf=1 mult=1
+C {lab_pin.sym} -20 1000 0 0 {name=l115 lab=vbp_n}
+C {lab_pin.sym} 20 970 0 0 {name=l116 lab=vbp_n}
+C {lab_pin.sym} 20 1030 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l118 lab=vss}
+T {diode, no degeneration, so MNP needs little headroom} 45 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MNP L=2 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1000 0 0 {name=l122 lab=vbp_n}
-C {lab_pin.sym} 540 970 0 0 {name=l123 lab=vbpc}
-C {lab_pin.sym} 540 1030 0 0 {name=l124 lab=vss}
-C {lab_pin.sym} 540 1000 0 0 {name=l125 lab=vss}
-T {2.5 uA from the load cascode bias} 565 980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1000 0 0 {name=MPC L=3 W=1.5 nf=1 mult=1
+C {lab_pin.sym} 240 1000 0 0 {name=l119 lab=vbp_n}
+C {lab_pin.sym} 280 970 0 0 {name=l120 lab=vbpc}
+C {lab_pin.sym} 280 1030 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 280 1000 0 0 {name=l122 lab=vss}
+T {2.5 uA from the load cascode bias} 305 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MPC L=3 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1000 0 0 {name=l126 lab=vbpc}
-C {lab_pin.sym} 800 970 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 800 1030 0 0 {name=l128 lab=vbpc}
-C {lab_pin.sym} 800 1000 0 0 {name=l129 lab=vdd}
-T {dense diode keeps MLA and MLB 0.15 V out of triode} 825 980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MPG1 L=20 W=1 nf=1 mult=1
+C {lab_pin.sym} 500 1000 0 0 {name=l123 lab=vbpc}
+C {lab_pin.sym} 540 970 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} 540 1030 0 0 {name=l125 lab=vbpc}
+C {lab_pin.sym} 540 1000 0 0 {name=l126 lab=vdd}
+T {dense diode keeps MLA and MLB 0.15 V out of triode} 565 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1000 0 0 {name=MPG1 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1000 0 0 {name=l130 lab=tail_g}
-C {lab_pin.sym} 1060 970 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 1060 1030 0 0 {name=l132 lab=pg_m}
-C {lab_pin.sym} 1060 1000 0 0 {name=l133 lab=vdd}
-T {replica current, about 30 nA} 1085 980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1000 0 0 {name=MPG2 L=20 W=1 nf=1 mult=1
+C {lab_pin.sym} 760 1000 0 0 {name=l127 lab=tail_g}
+C {lab_pin.sym} 800 970 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 800 1030 0 0 {name=l129 lab=pg_m}
+C {lab_pin.sym} 800 1000 0 0 {name=l130 lab=vdd}
+T {replica current, about 30 nA} 825 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MPG2 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1000 0 0 {name=l134 lab=tail_g}
-C {lab_pin.sym} 1320 970 0 0 {name=l135 lab=pg_m}
-C {lab_pin.sym} 1320 1030 0 0 {name=l136 lab=vg_pr}
-C {lab_pin.sym} 1320 1000 0 0 {name=l137 lab=vdd}
-T {second of the stack} 1345 980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MRP L=0.5 W=50 nf=1 mult=1
+C {lab_pin.sym} 1020 1000 0 0 {name=l131 lab=tail_g}
+C {lab_pin.sym} 1060 970 0 0 {name=l132 lab=pg_m}
+C {lab_pin.sym} 1060 1030 0 0 {name=l133 lab=vg_pr}
+C {lab_pin.sym} 1060 1000 0 0 {name=l134 lab=vdd}
+T {second of the stack} 1085 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MRP L=0.5 W=50 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l138 lab=vg_pr}
-C {lab_pin.sym} 20 1170 0 0 {name=l139 lab=vg_pr}
-C {lab_pin.sym} 20 1230 0 0 {name=l140 lab=vin_copy}
-C {lab_pin.sym} 20 1200 0 0 {name=l141 lab=vss}
-T {replica, 2000 times the pseudo-resistor w/l, source on vin_copy} 45 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MCP L=20 W=20 nf=1 mult=1
+C {lab_pin.sym} 1280 1000 0 0 {name=l135 lab=vg_pr}
+C {lab_pin.sym} 1320 970 0 0 {name=l136 lab=vg_pr}
+C {lab_pin.sym} 1320 1030 0 0 {name=l137 lab=vin_copy}
+C {lab_pin.sym} 1320 1000 0 0 {name=l138 lab=vss}
+T {replica, 2000 times the pseudo-resistor w/l, source on vin_copy} 1345 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCP L=20 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1200 0 0 {name=l142 lab=vg_pr}
-C {lab_pin.sym} 280 1170 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 280 1230 0 0 {name=l144 lab=vss}
-C {lab_pin.sym} 280 1200 0 0 {name=l145 lab=vss}
-T {pseudo-resistor gate filter} 305 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MQT1 L=20 W=2 nf=2 mult=1
+C {lab_pin.sym} -20 1200 0 0 {name=l139 lab=vg_pr}
+C {lab_pin.sym} 20 1170 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 20 1230 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l142 lab=vss}
+T {pseudo-resistor gate filter} 45 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=MQT1 L=20 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1200 0 0 {name=l146 lab=tail_g}
-C {lab_pin.sym} 540 1170 0 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 540 1230 0 0 {name=l148 lab=qt_m}
-C {lab_pin.sym} 540 1200 0 0 {name=l149 lab=vdd}
-T {copy pair tail, two replica units} 565 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1200 0 0 {name=MQT2 L=20 W=2 nf=2 mult=1
+C {lab_pin.sym} 240 1200 0 0 {name=l143 lab=tail_g}
+C {lab_pin.sym} 280 1170 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 280 1230 0 0 {name=l145 lab=qt_m}
+C {lab_pin.sym} 280 1200 0 0 {name=l146 lab=vdd}
+T {copy pair tail, two replica units} 305 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MQT2 L=20 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1200 0 0 {name=l150 lab=tail_g}
-C {lab_pin.sym} 800 1170 0 0 {name=l151 lab=qt_m}
-C {lab_pin.sym} 800 1230 0 0 {name=l152 lab=cp_s}
-C {lab_pin.sym} 800 1200 0 0 {name=l153 lab=vdd}
-T {second of the stack} 825 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MQA L=2 W=10 nf=1 mult=1
+C {lab_pin.sym} 500 1200 0 0 {name=l147 lab=tail_g}
+C {lab_pin.sym} 540 1170 0 0 {name=l148 lab=qt_m}
+C {lab_pin.sym} 540 1230 0 0 {name=l149 lab=cp_s}
+C {lab_pin.sym} 540 1200 0 0 {name=l150 lab=vdd}
+T {second of the stack} 565 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1200 0 0 {name=MQA L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1200 0 0 {name=l154 lab=vin_ref}
-C {lab_pin.sym} 1060 1170 0 0 {name=l155 lab=cp_s}
-C {lab_pin.sym} 1060 1230 0 0 {name=l156 lab=vss}
-C {lab_pin.sym} 1060 1200 0 0 {name=l157 lab=vdd}
-T {senses vin_ref by its gate, so no current flows in the tap} 1085 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MQB L=2 W=10 nf=1 mult=1
+C {lab_pin.sym} 760 1200 0 0 {name=l151 lab=vin_ref}
+C {lab_pin.sym} 800 1170 0 0 {name=l152 lab=cp_s}
+C {lab_pin.sym} 800 1230 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 800 1200 0 0 {name=l154 lab=vdd}
+T {senses vin_ref by its gate, so no current flows in the tap} 825 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MQB L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1200 0 0 {name=l158 lab=vin_copy}
-C {lab_pin.sym} 1320 1170 0 0 {name=l159 lab=cp_s}
-C {lab_pin.sym} 1320 1230 0 0 {name=l160 lab=vin_copy}
-C {lab_pin.sym} 1320 1200 0 0 {name=l161 lab=vdd}
-T {diode, vin_copy follows vin_ref} 1345 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPH1 L=20 W=2 nf=2 mult=1
+C {lab_pin.sym} 1020 1200 0 0 {name=l155 lab=vin_copy}
+C {lab_pin.sym} 1060 1170 0 0 {name=l156 lab=cp_s}
+C {lab_pin.sym} 1060 1230 0 0 {name=l157 lab=vin_copy}
+C {lab_pin.sym} 1060 1200 0 0 {name=l158 lab=vdd}
+T {diode, vin_copy follows vin_ref} 1085 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MPH1 L=20 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1400 0 0 {name=l162 lab=tail_g}
-C {lab_pin.sym} 20 1370 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 20 1430 0 0 {name=l164 lab=ph_m}
-C {lab_pin.sym} 20 1400 0 0 {name=l165 lab=vdd}
-T {replica plus half the pair tail} 45 1380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1400 0 0 {name=MPH2 L=20 W=2 nf=2 mult=1
+C {lab_pin.sym} 1280 1200 0 0 {name=l159 lab=tail_g}
+C {lab_pin.sym} 1320 1170 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 1320 1230 0 0 {name=l161 lab=ph_m}
+C {lab_pin.sym} 1320 1200 0 0 {name=l162 lab=vdd}
+T {replica plus half the pair tail} 1345 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MPH2 L=20 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1400 0 0 {name=l166 lab=tail_g}
-C {lab_pin.sym} 280 1370 0 0 {name=l167 lab=ph_m}
-C {lab_pin.sym} 280 1430 0 0 {name=l168 lab=vg_rt}
-C {lab_pin.sym} 280 1400 0 0 {name=l169 lab=vdd}
-T {second of the stack} 305 1380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MNH L=20 W=2 nf=2 mult=1
+C {lab_pin.sym} -20 1400 0 0 {name=l163 lab=tail_g}
+C {lab_pin.sym} 20 1370 0 0 {name=l164 lab=ph_m}
+C {lab_pin.sym} 20 1430 0 0 {name=l165 lab=vg_rt}
+C {lab_pin.sym} 20 1400 0 0 {name=l166 lab=vdd}
+T {second of the stack} 45 1380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1400 0 0 {name=MNH L=20 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1400 0 0 {name=l170 lab=vg_rt}
-C {lab_pin.sym} 540 1370 0 0 {name=l171 lab=vg_rt}
-C {lab_pin.sym} 540 1430 0 0 {name=l172 lab=vss}
-C {lab_pin.sym} 540 1400 0 0 {name=l173 lab=vss}
-T {return mirror diode} 565 1380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1400 0 0 {name=MNT L=20 W=2 nf=2 mult=1
+C {lab_pin.sym} 240 1400 0 0 {name=l167 lab=vg_rt}
+C {lab_pin.sym} 280 1370 0 0 {name=l168 lab=vg_rt}
+C {lab_pin.sym} 280 1430 0 0 {name=l169 lab=vss}
+C {lab_pin.sym} 280 1400 0 0 {name=l170 lab=vss}
+T {return mirror diode} 305 1380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=MNT L=20 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1400 0 0 {name=l174 lab=vg_rt}
-C {lab_pin.sym} 800 1370 0 0 {name=l175 lab=vin_copy}
-C {lab_pin.sym} 800 1430 0 0 {name=l176 lab=vss}
-C {lab_pin.sym} 800 1400 0 0 {name=l177 lab=vss}
-T {takes the replica current and half the pair tail} 825 1380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=MCR L=10 W=10 nf=1 mult=1
+C {lab_pin.sym} 500 1400 0 0 {name=l171 lab=vg_rt}
+C {lab_pin.sym} 540 1370 0 0 {name=l172 lab=vin_copy}
+C {lab_pin.sym} 540 1430 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 540 1400 0 0 {name=l174 lab=vss}
+T {takes the replica current and half the pair tail} 565 1380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1400 0 0 {name=MCR L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1400 0 0 {name=l178 lab=vg_rt}
-C {lab_pin.sym} 1060 1370 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 1060 1430 0 0 {name=l180 lab=vss}
-C {lab_pin.sym} 1060 1400 0 0 {name=l181 lab=vss}
-T {filters the return mirror} 1085 1380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MPR1 L=20 W=1 nf=1 mult=1
+C {lab_pin.sym} 760 1400 0 0 {name=l175 lab=vg_rt}
+C {lab_pin.sym} 800 1370 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 800 1430 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 800 1400 0 0 {name=l178 lab=vss}
+T {filters the return mirror} 825 1380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=MPR1 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1400 0 0 {name=l182 lab=vg_pr}
-C {lab_pin.sym} 1320 1370 0 0 {name=l183 lab=vin_ref}
-C {lab_pin.sym} 1320 1430 0 0 {name=l184 lab=vin_p1}
-C {lab_pin.sym} 1320 1400 0 0 {name=l185 lab=vss}
-T {pseudo-resistor, about 0.3 gohm each} 1345 1380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MPR2 L=20 W=1 nf=1 mult=1
+C {lab_pin.sym} 1020 1400 0 0 {name=l179 lab=vg_pr}
+C {lab_pin.sym} 1060 1370 0 0 {name=l180 lab=vin_ref}
+C {lab_pin.sym} 1060 1430 0 0 {name=l181 lab=vin_p1}
+C {lab_pin.sym} 1060 1400 0 0 {name=l182 lab=vss}
+T {pseudo-resistor, about 0.3 gohm each} 1085 1380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MPR2 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1600 0 0 {name=l186 lab=vg_pr}
-C {lab_pin.sym} 20 1570 0 0 {name=l187 lab=vin_p1}
-C {lab_pin.sym} 20 1630 0 0 {name=l188 lab=vin_f}
-C {lab_pin.sym} 20 1600 0 0 {name=l189 lab=vss}
-T {second half, pole near 20 hz with the mos capacitors} 45 1580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1600 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1
+C {lab_pin.sym} 1280 1400 0 0 {name=l183 lab=vg_pr}
+C {lab_pin.sym} 1320 1370 0 0 {name=l184 lab=vin_p1}
+C {lab_pin.sym} 1320 1430 0 0 {name=l185 lab=vin_f}
+C {lab_pin.sym} 1320 1400 0 0 {name=l186 lab=vss}
+T {second half, pole near 20 hz with the mos capacitors} 1345 1380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MSW L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1600 0 0 {name=l190 lab=pon}
-C {lab_pin.sym} 280 1570 0 0 {name=l191 lab=vin_ref}
-C {lab_pin.sym} 280 1630 0 0 {name=l192 lab=vin_f}
-C {lab_pin.sym} 280 1600 0 0 {name=l193 lab=vss}
-T {start-up bypass, closed while pon is high} 305 1580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1600 0 0 {name=MF1 L=20 W=20 nf=1 mult=1
+C {lab_pin.sym} -20 1600 0 0 {name=l187 lab=pon}
+C {lab_pin.sym} 20 1570 0 0 {name=l188 lab=vin_ref}
+C {lab_pin.sym} 20 1630 0 0 {name=l189 lab=vin_f}
+C {lab_pin.sym} 20 1600 0 0 {name=l190 lab=vss}
+T {start-up bypass, closed while pon is high} 45 1580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=MF1 L=20 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1600 0 0 {name=l194 lab=vin_f}
-C {lab_pin.sym} 540 1570 0 0 {name=l195 lab=vss}
-C {lab_pin.sym} 540 1630 0 0 {name=l196 lab=vss}
-C {lab_pin.sym} 540 1600 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 240 1600 0 0 {name=l191 lab=vin_f}
+C {lab_pin.sym} 280 1570 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 280 1630 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 280 1600 0 0 {name=l194 lab=vss}
+T {vin_ref filter, nwell on vss keeps it in accumulation} 305 1580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1600 0 0 {name=MF2 L=20 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1600 0 0 {name=l195 lab=vin_f}
+C {lab_pin.sym} 540 1570 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 540 1630 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 540 1600 0 0 {name=l198 lab=vss}
 T {vin_ref filter, nwell on vss keeps it in accumulation} 565 1580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1600 0 0 {name=MF2 L=20 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 780 1600 0 0 {name=MF3 L=20 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1600 0 0 {name=l198 lab=vin_f}
-C {lab_pin.sym} 800 1570 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 800 1630 0 0 {name=l200 lab=vss}
-C {lab_pin.sym} 800 1600 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 760 1600 0 0 {name=l199 lab=vin_f}
+C {lab_pin.sym} 800 1570 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 800 1630 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 800 1600 0 0 {name=l202 lab=vss}
 T {vin_ref filter, nwell on vss keeps it in accumulation} 825 1580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=MF3 L=20 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=MF4 L=20 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1600 0 0 {name=l202 lab=vin_f}
-C {lab_pin.sym} 1060 1570 0 0 {name=l203 lab=vss}
-C {lab_pin.sym} 1060 1630 0 0 {name=l204 lab=vss}
-C {lab_pin.sym} 1060 1600 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 1020 1600 0 0 {name=l203 lab=vin_f}
+C {lab_pin.sym} 1060 1570 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 1060 1630 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 1060 1600 0 0 {name=l206 lab=vss}
 T {vin_ref filter, nwell on vss keeps it in accumulation} 1085 1580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MF4 L=20 W=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1600 0 0 {name=l206 lab=vin_f}
-C {lab_pin.sym} 1320 1570 0 0 {name=l207 lab=vss}
-C {lab_pin.sym} 1320 1630 0 0 {name=l208 lab=vss}
-C {lab_pin.sym} 1320 1600 0 0 {name=l209 lab=vss}
-T {vin_ref filter, nwell on vss keeps it in accumulation} 1345 1580 0 0 0.18 0.18 {}
-C {capa.sym} 0 1800 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1770 0 0 {name=l210 lab=pre_out}
-C {lab_pin.sym} 0 1830 0 0 {name=l211 lab=vss}
-C {capa.sym} 260 1800 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 260 1770 0 0 {name=l212 lab=fa}
-C {lab_pin.sym} 260 1830 0 0 {name=l213 lab=vss}
-C {capa.sym} 520 1800 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 520 1770 0 0 {name=l214 lab=fb}
-C {lab_pin.sym} 520 1830 0 0 {name=l215 lab=vss}
-C {capa.sym} 780 1800 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 780 1770 0 0 {name=l216 lab=in}
-C {lab_pin.sym} 780 1830 0 0 {name=l217 lab=vss}
-C {capa.sym} 1040 1800 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1040 1770 0 0 {name=l218 lab=tail}
-C {lab_pin.sym} 1040 1830 0 0 {name=l219 lab=vss}
+C {capa.sym} 1300 1600 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1300 1570 0 0 {name=l207 lab=pre_out}
+C {lab_pin.sym} 1300 1630 0 0 {name=l208 lab=vss}
+C {capa.sym} 0 1800 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1770 0 0 {name=l209 lab=fa}
+C {lab_pin.sym} 0 1830 0 0 {name=l210 lab=vss}
+C {capa.sym} 260 1800 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 260 1770 0 0 {name=l211 lab=fb}
+C {lab_pin.sym} 260 1830 0 0 {name=l212 lab=vss}
+C {capa.sym} 520 1800 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 520 1770 0 0 {name=l213 lab=in}
+C {lab_pin.sym} 520 1830 0 0 {name=l214 lab=vss}
+C {capa.sym} 780 1800 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 780 1770 0 0 {name=l215 lab=tail}
+C {lab_pin.sym} 780 1830 0 0 {name=l216 lab=vss}
