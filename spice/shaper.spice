@@ -1,16 +1,17 @@
 .subckt shaper vdd vss pre_out vsh sh_out ib
+xfollower vdd vss pre_out drive ib shaper_follower
 xamp vdd vss vsh inn amp_out ib shaper_ota
-xnet pre_out inn amp_out vss shaper_network
+xnet drive inn amp_out vss shaper_network
 xisolation amp_out sh_out vss shaper_isolation
 .ends shaper
 
-.subckt shaper_network pre_out inn out vss
+.subckt shaper_network drive inn out vss
 * seg sets both time constants together (0.89 us at tt), cd_side and cs_side set cd and cs
 .param seg=149.8 cd_side=27.085 cs_side=15.574
 
 * differentiator, cd 2.97 pf and rd 300 kohm
-xcd1 nd pre_out sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
-xcd2 nd pre_out sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
+xcd1 nd drive sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
+xcd2 nd drive sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
 xrd1 nd nr1 vss sky130_fd_pr__res_high_po W=0.35 L={seg}
 xrd2 nr1 inn vss sky130_fd_pr__res_high_po W=0.35 L={seg}
 
