@@ -49,7 +49,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=vss}
 T {tail, 20 units, 25 ua; vdsat 60 mv
 with 0.16 v across it at ss_cold and vsh 0.85 v} 1240 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1 L=0.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1 L=1 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -58,8 +58,8 @@ C {lab_pin.sym} 20 260 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=d1}
 C {lab_pin.sym} 20 290 0 1 {name=l20 lab=tail}
 T {pair, 12.5 ua each in weak inversion for gm,
-l 0.5 keeps the dibl offset near 5 mv} 40 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=M2 L=0.5 W=20 nf=4 mult=1
+1 um long against flicker noise and offset} 40 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=M2 L=1 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -67,8 +67,8 @@ C {lab_pin.sym} 380 260 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 420 260 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=o1}
 C {lab_pin.sym} 420 290 0 1 {name=l24 lab=tail}
-T {pair, narrow to keep drain cap off o1} 440 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1
+T {pair, matches M1} 440 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M3 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,9 +76,9 @@ C {lab_pin.sym} 780 260 0 0 {name=l25 lab=d1}
 C {lab_pin.sym} 820 260 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 290 0 1 {name=l28 lab=d1}
-T {mirror, small gate cap keeps
-its pole far above the crossover} 840 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1
+T {mirror, 1 um long for matching, narrow
+so its pole stays above the crossover} 840 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M4 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 820 490 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 820 550 0 1 {name=l44 lab=vss}
 T {2 pf of gate cap holds inp still
 against the tail swing at high frequency} 840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=RZ W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=RZ W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 490 0 1 {name=l45 lab=o1}
 C {lab_pin.sym} 1200 550 0 1 {name=l46 lab=cz}
 C {lab_pin.sym} 1180 520 0 0 {name=l47 lab=vss}
-T {41 kohm puts the zero just below the output pole,
-gbw above 40 mhz hot with 4 pf on out} 1240 580 0 0 0.2 0.2 {}
+T {36 kohm puts the zero below the output pole; more
+costs margin with no port load at ss_cold} 1240 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=l48 lab=cz}
 C {lab_pin.sym} 0 810 0 1 {name=l49 lab=out}
