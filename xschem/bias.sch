@@ -12,7 +12,7 @@ C {opin.sym} 0 360 0 0 {name=p5 lab=vbl}
 C {opin.sym} 0 400 0 0 {name=p6 lab=vin_ref}
 C {opin.sym} 0 440 0 0 {name=p7 lab=vsh}
 C {opin.sym} 0 480 0 0 {name=p8 lab=pon}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M1 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -21,7 +21,7 @@ C {lab_pin.sym} 220 200 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 220 170 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 230 0 1 {name=l4 lab=vnc}
 T {core mirror unit 1 of 4, long for matching} 370 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=M2 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=M2 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 980 200 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 980 170 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 980 230 0 1 {name=l8 lab=vnc}
 T {core mirror unit 2 of 4, long for matching} 1130 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 200 0 0 {name=M3 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1720 200 0 0 {name=M3 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1740 200 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 1740 170 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1740 230 0 1 {name=l12 lab=vnc}
 T {core mirror unit 3 of 4, long for matching} 1890 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2480 200 0 0 {name=M4 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2480 200 0 0 {name=M4 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 2500 200 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 2500 170 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 2500 230 0 1 {name=l16 lab=vnc}
 T {core mirror unit 4 of 4, long for matching} 2650 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 200 0 0 {name=M5 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3240 200 0 0 {name=M5 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 3260 200 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 3260 170 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 3260 230 0 1 {name=l20 lab=vp}
 T {core mirror diode unit 1 of 4, wide so vsg stays near 1.1 V} 3410 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 200 0 0 {name=M6 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4000 200 0 0 {name=M6 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 4020 200 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 4020 170 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 4020 230 0 1 {name=l24 lab=vp}
 T {core mirror diode unit 2 of 4, wide so vsg stays near 1.1 V} 4170 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M7 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M7 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 220 400 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 220 370 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 430 0 1 {name=l28 lab=vp}
 T {core mirror diode unit 3 of 4, wide so vsg stays near 1.1 V} 370 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=M8 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=M8 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 980 400 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 980 370 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 980 430 0 1 {name=l32 lab=vp}
 T {core mirror diode unit 4 of 4, wide so vsg stays near 1.1 V} 1130 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 400 0 0 {name=M9 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1720 400 0 0 {name=M9 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1740 400 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1740 370 0 1 {name=l35 lab=vn}
 C {lab_pin.sym} 1740 430 0 1 {name=l36 lab=vss}
 T {core diode, 2.5 uA unit that every sink copies} 1890 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 400 0 0 {name=M10 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2480 400 0 0 {name=M10 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 2500 400 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 2500 370 0 1 {name=l39 lab=vp}
 C {lab_pin.sym} 2500 430 0 1 {name=l40 lab=source}
 T {wide side unit 1 of 4} 2650 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=M11 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3240 400 0 0 {name=M11 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 3260 400 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 3260 370 0 1 {name=l43 lab=vp}
 C {lab_pin.sym} 3260 430 0 1 {name=l44 lab=source}
 T {wide side unit 2 of 4} 3410 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=M12 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=M12 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 4020 400 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 4020 370 0 1 {name=l47 lab=vp}
 C {lab_pin.sym} 4020 430 0 1 {name=l48 lab=source}
 T {wide side unit 3 of 4} 4170 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M13 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 3260 800 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 3260 770 0 1 {name=l83 lab=pull}
 C {lab_pin.sym} 3260 830 0 1 {name=l84 lab=kick}
 T {start-up pull-up, second of the stack} 3410 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 800 0 0 {name=M16 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 4000 800 0 0 {name=M16 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 220 1000 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 220 970 0 1 {name=l91 lab=vp}
 C {lab_pin.sym} 220 1030 0 1 {name=l92 lab=vss}
 T {start-up kick, pulls vp down while the core is off} 370 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=M18 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 960 1000 0 0 {name=M18 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 200 1770 0 1 {name=l163 lab=leg_22}
 C {lab_pin.sym} 200 1830 0 1 {name=l164 lab=y}
 C {lab_pin.sym} 180 1800 0 0 {name=l165 lab=vss}
 T {tap leg, source resistor segments, vsh = y + 0.2 V} 370 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=M19 L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=M19 L=16 W=2.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 980 1800 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 980 1770 0 1 {name=l168 lab=y}
 C {lab_pin.sym} 980 1830 0 1 {name=l169 lab=vss}
 T {tap leg diode, a quarter unit at core density} 1130 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 1800 0 0 {name=M20 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1720 1800 0 0 {name=M20 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 1740 1800 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1740 1770 0 1 {name=l172 lab=pre_cascode}
 C {lab_pin.sym} 1740 1830 0 1 {name=l173 lab=vss}
 T {ib_pre sink unit 1 of 4} 1890 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2480 1800 0 0 {name=M21 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2480 1800 0 0 {name=M21 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 2500 1800 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 2500 1770 0 1 {name=l176 lab=pre_cascode}
 C {lab_pin.sym} 2500 1830 0 1 {name=l177 lab=vss}
 T {ib_pre sink unit 2 of 4} 2650 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 1800 0 0 {name=M22 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3240 1800 0 0 {name=M22 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -365,7 +365,7 @@ C {lab_pin.sym} 3260 1800 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 3260 1770 0 1 {name=l180 lab=pre_cascode}
 C {lab_pin.sym} 3260 1830 0 1 {name=l181 lab=vss}
 T {ib_pre sink unit 3 of 4} 3410 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1800 0 0 {name=M23 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1800 0 0 {name=M23 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 220 2000 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 220 1970 0 1 {name=l188 lab=ib_pre}
 C {lab_pin.sym} 220 2030 0 1 {name=l189 lab=pre_cascode}
 T {ib_pre cascode, wide so 0.22 V stays under it} 370 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2000 0 0 {name=M25 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 2000 0 0 {name=M25 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 980 2000 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 980 1970 0 1 {name=l192 lab=sh_cascode}
 C {lab_pin.sym} 980 2030 0 1 {name=l193 lab=vss}
 T {ib_sh sink unit 1 of 2} 1130 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 2000 0 0 {name=M26 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1720 2000 0 0 {name=M26 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -652,7 +652,7 @@ C {lab_pin.sym} 2500 3400 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 2500 3370 0 1 {name=l334 lab=timer_mid}
 C {lab_pin.sym} 2500 3430 0 1 {name=l335 lab=timer}
 T {timer current, second of the stack} 2650 3390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 3400 0 0 {name=M36 L=20 W=32 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3240 3400 0 0 {name=M36 L=20 W=38 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
