@@ -321,14 +321,9 @@ C {lab_pin.sym} 3220 1600 0 0 {name=l159 lab=vss}
 T {tap leg, source resistor segments, vsh = y + 0.2 V} 3410 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4000 1600 0 0 {name=R30 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4000 1570 0 1 {name=l160 lab=leg_21}
-C {lab_pin.sym} 4000 1630 0 1 {name=l161 lab=leg_22}
+C {lab_pin.sym} 4000 1630 0 1 {name=l161 lab=y}
 C {lab_pin.sym} 3980 1600 0 0 {name=l162 lab=vss}
 T {tap leg, source resistor segments, vsh = y + 0.2 V} 4170 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1800 0 0 {name=R31 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 1770 0 1 {name=l163 lab=leg_22}
-C {lab_pin.sym} 200 1830 0 1 {name=l164 lab=y}
-C {lab_pin.sym} 180 1800 0 0 {name=l165 lab=vss}
-T {tap leg, source resistor segments, vsh = y + 0.2 V} 370 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 1800 0 0 {name=M19 L=16 W=2.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -337,7 +332,7 @@ C {lab_pin.sym} 940 1800 0 0 {name=l166 lab=y}
 C {lab_pin.sym} 980 1800 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 980 1770 0 1 {name=l168 lab=y}
 C {lab_pin.sym} 980 1830 0 1 {name=l169 lab=vss}
-T {tap leg diode, a quarter unit at core density} 1130 1790 0 0 0.2 0.2 {}
+T {tap leg diode, 2.8/16 puts y near 0.70 V} 1130 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 1800 0 0 {name=M20 L=16 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -660,7 +655,7 @@ C {lab_pin.sym} 3220 3400 0 0 {name=l336 lab=timer}
 C {lab_pin.sym} 3260 3400 0 1 {name=l337 lab=vss}
 C {lab_pin.sym} 3260 3370 0 1 {name=l338 lab=vss}
 C {lab_pin.sym} 3260 3430 0 1 {name=l339 lab=vss}
-T {timer capacitor, 4.5 pF sets 100 to 160 us} 3410 3390 0 0 0.2 0.2 {}
+T {timer capacitor, 5.3 pF sets 110 to 160 us with the 16 um core units} 3410 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 3400 0 0 {name=M37 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
