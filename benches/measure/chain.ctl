@@ -27,7 +27,7 @@ foreach edge 1 2 3
   end
 end
 
-* charge of the first strobe through the loaded preamplifier gain of 4.4 mV/fC, which is
+* charge of the first strobe through the loaded preamplifier gain of 4.65 mV/fC, which is
 * 1/Cf less the finite loop gain in the shaper band
 let t_first = -1
 let pre_before = -1
@@ -39,7 +39,7 @@ if t_first > 0.1u
   meas tran pre_before find v(pre_out) at=$&before
   meas tran pre_after find v(pre_out) at=$&after
   if pre_before > 0 and pre_after > 0
-    let q_fc = (pre_before - pre_after) * 1e3 / 4.4
+    let q_fc = (pre_before - pre_after) * 1e3 / 4.65
     echo "q_fc = $&q_fc"
   end
 end
