@@ -116,11 +116,11 @@ C {lab_pin.sym} 820 490 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 820 550 0 1 {name=l44 lab=vss}
 T {2 pf of gate cap holds inp still
 against the tail swing at high frequency} 840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=RZ W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=RZ W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 490 0 1 {name=l45 lab=o1}
 C {lab_pin.sym} 1200 550 0 1 {name=l46 lab=cz}
 C {lab_pin.sym} 1180 520 0 0 {name=l47 lab=vss}
-T {32 kohm puts the zero below the output pole; more
+T {30 kohm puts the zero below the output pole; more
 costs margin with no port load at ss_cold} 1240 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=l48 lab=cz}
