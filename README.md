@@ -45,8 +45,8 @@ alybaseline-frontend is a DC-coupled charge-sensitive channel for a radiation-de
 | burst_count[3:0] | digital in | strobes in a burst (0 fires none) |
 | burst_gap[3:0] | digital in | strobe period of (burst_gap + 1) x 1024 clk, strobe high for half of it |
 | leak_on | digital in | leakage emulator on while test_en is high |
-| pre_out | analog out | preamplifier output, baseline vbl (0.7 V), falls for charge into in. Load at most 2 pF and at least 10 MOhm |
-| sh_out | analog out | shaper output, baseline vsh (0.9 V), rises for charge into in. Load at most 5 pF and at least 1 MOhm |
+| pre_out | analog out | preamplifier output, baseline vbl (0.7 V), falls for charge into in. Load at most 0.5 pF and at least 10 MOhm |
+| sh_out | analog out | shaper output, baseline vsh (0.9 V), rises for charge into in. Load from none to 5 pF and at least 1 MOhm |
 | busy | digital out | a burst or a settling wait is in progress |
 
 The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles.
