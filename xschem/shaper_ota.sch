@@ -43,7 +43,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MT L=1 W=80 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=nb}
+C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=nb_filtered}
 C {lab_pin.sym} 1220 0 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=vss}
@@ -143,3 +143,23 @@ C {capa.sym} 0 1040 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic ca
 C {lab_pin.sym} 0 1010 0 1 {name=l56 lab=d1}
 C {lab_pin.sym} 0 1070 0 1 {name=l57 lab=vss}
 T {estimated wire load} 40 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1040 0 0 {name=RT1 W=0.35 L=550 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1010 0 1 {name=l58 lab=nb}
+C {lab_pin.sym} 400 1070 0 1 {name=l59 lab=nb_filter_1}
+C {lab_pin.sym} 380 1040 0 0 {name=l60 lab=vss}
+T {tail gate filter, 2 x 0.5 mohm} 440 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1040 0 0 {name=RT2 W=0.35 L=550 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1010 0 1 {name=l61 lab=nb_filter_1}
+C {lab_pin.sym} 800 1070 0 1 {name=l62 lab=nb_filtered}
+C {lab_pin.sym} 780 1040 0 0 {name=l63 lab=vss}
+T {tail gate filter, 2 x 0.5 mohm} 840 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MCT L=7 W=100 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1040 0 0 {name=l64 lab=nb_filtered}
+C {lab_pin.sym} 1220 1040 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1220 1010 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 1220 1070 0 1 {name=l67 lab=vss}
+T {tail gate filter, 5 pf in accumulation (well at vss), pole near 30 khz;
+the tail current noise reached sh_out at ss_hot_passives_low} 1240 1100 0 0 0.2 0.2 {}
