@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 0 0 1 {name=l2 lab=out}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=vss}
 T {follower, well on its source against body effect;
-0.2 um keeps the source 0.2 v below vdd at ss_cold} 40 60 0 0 0.2 0.2 {}
+0.2 um keeps 0.26 v across the source at ss, 0 c, low passives} 40 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MS L=0.5 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
