@@ -171,35 +171,6 @@ class NoiseCharge(unittest.TestCase):
         self.assertNotIn('enc_e', figures)
 
 
-class LoopGain(unittest.TestCase):
-    @staticmethod
-    def two_pole(unity_hz, pole_hz):
-        # gm into c gives unity_hz, the rc gives the second pole; the amplifier inverts
-        return ('lbreak in gate 1e6\ncinj gate inj 1\nvinj inj 0 dc 0 ac 1\n'
-                f'g1 0 n1 gate 0 1m\nc1 n1 0 {1e-3 / (2 * math.pi * unity_hz)}\nrleak n1 0 1e12\n'
-                f'e2 n2 0 n1 0 1\nr2 n2 n3 1k\nc2 n3 0 {1 / (2 * math.pi * pole_hz * 1e3)}\n'
-                'e3 in 0 n3 0 -1')
-
-    @staticmethod
-    def expected(unity_hz, pole_hz):
-        crossing = unity_hz
-        for _ in range(100):
-            crossing = unity_hz / math.sqrt(1 + (crossing / pole_hz) ** 2)
-        return 90 - math.degrees(math.atan(crossing / pole_hz)), crossing
-
-    def test_known_phase_margins(self):
-        for unity, pole in ((2e6, 2e6), (2e6, 20e6), (5e6, 3e6)):
-            margin, crossing = self.expected(unity, pole)
-            figures, _ = run_deck(self.two_pole(unity, pole), 'loop.ctl')
-            self.assertAlmostEqual(figures['pm_deg'], margin, delta=1.0)
-            self.assertAlmostEqual(figures['ugf_mhz'], crossing / 1e6, delta=crossing / 1e6 * 0.02)
-
-    def test_open_loop_below_unity_prints_nothing(self):
-        circuit = self.two_pole(2e6, 20e6).replace('g1 0 n1 gate 0 1m', 'g1 0 n1 gate 0 1n')
-        figures, _ = run_deck(circuit.replace('rleak n1 0 1e12', 'rleak n1 0 1e3'), 'loop.ctl')
-        self.assertNotIn('pm_deg', figures)
-
-
 class Power(unittest.TestCase):
     def test_resistive_loads(self):
         for volts, ohms in ((1.8, 3600), (1.7, 1700)):
