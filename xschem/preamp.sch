@@ -119,16 +119,6 @@ C {lab_pin.sym} 1320 170 0 0 {name=l46 lab=fb}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=fb_s}
 C {lab_pin.sym} 1320 200 0 0 {name=l48 lab=vss}
 T {sink 210 uA, 21 times MNR, vdsat near 0.13 V} 1345 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RA W=21 L=72 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 370 0 0 {name=l49 lab=fa_s}
-C {lab_pin.sym} 0 430 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} -20 400 0 0 {name=l51 lab=vss}
-T {0.22 V degeneration, RR widened 21 times} 45 380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 260 400 0 0 {name=RB W=21 L=72 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 260 370 0 0 {name=l52 lab=fb_s}
-C {lab_pin.sym} 260 430 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 240 400 0 0 {name=l54 lab=vss}
-T {0.22 V degeneration, RR widened 21 times} 305 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MCA L=1 W=60 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -210,11 +200,6 @@ C {lab_pin.sym} 1060 570 0 0 {name=l88 lab=nr_d}
 C {lab_pin.sym} 1060 630 0 0 {name=l89 lab=nr_s}
 C {lab_pin.sym} 1060 600 0 0 {name=l90 lab=vss}
 T {sink reference, two units} 1085 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=RR W=1 L=72 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l91 lab=nr_s}
-C {lab_pin.sym} 1300 630 0 0 {name=l92 lab=vss}
-C {lab_pin.sym} 1280 600 0 0 {name=l93 lab=vss}
-T {reference degeneration, 1 um wide like RA in offset} 1345 580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 L=2 W=15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -233,21 +218,6 @@ C {lab_pin.sym} 280 770 0 0 {name=l99 lab=vbnc}
 C {lab_pin.sym} 280 830 0 0 {name=l100 lab=nc_s}
 C {lab_pin.sym} 280 800 0 0 {name=l101 lab=vss}
 T {dense diode, folding node 60 mV over the sink floor} 305 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 520 800 0 0 {name=RC1 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 770 0 0 {name=l102 lab=nc_s}
-C {lab_pin.sym} 520 830 0 0 {name=l103 lab=nc_m1}
-C {lab_pin.sym} 500 800 0 0 {name=l104 lab=vss}
-T {2.4 times RR, the folding node tracks the sink drop} 565 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 780 800 0 0 {name=RC2 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 780 770 0 0 {name=l105 lab=nc_m1}
-C {lab_pin.sym} 780 830 0 0 {name=l106 lab=nc_m2}
-C {lab_pin.sym} 760 800 0 0 {name=l107 lab=vss}
-T {2.4 times RR, the folding node tracks the sink drop} 825 780 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 800 0 0 {name=RC3 W=1 L=57 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l108 lab=nc_m2}
-C {lab_pin.sym} 1040 830 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 1020 800 0 0 {name=l110 lab=vss}
-T {2.4 times RR, the folding node tracks the sink drop} 1085 780 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MP3 L=2 W=7.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -479,3 +449,127 @@ C {lab_pin.sym} 520 1830 0 0 {name=l214 lab=vss}
 C {capa.sym} 780 1800 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 780 1770 0 0 {name=l215 lab=tail}
 C {lab_pin.sym} 780 1830 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RA1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l217 lab=fa_s}
+C {lab_pin.sym} 0 3030 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} -20 3000 0 0 {name=l219 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 45 2980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 260 3000 0 0 {name=RA2 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 2970 0 0 {name=l220 lab=fa_s}
+C {lab_pin.sym} 260 3030 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 240 3000 0 0 {name=l222 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 305 2980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 520 3000 0 0 {name=RA3 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 2970 0 0 {name=l223 lab=fa_s}
+C {lab_pin.sym} 520 3030 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 500 3000 0 0 {name=l225 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 565 2980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 780 3000 0 0 {name=RA4 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 2970 0 0 {name=l226 lab=fa_s}
+C {lab_pin.sym} 780 3030 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 760 3000 0 0 {name=l228 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 825 2980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 3000 0 0 {name=RA5 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 2970 0 0 {name=l229 lab=fa_s}
+C {lab_pin.sym} 1040 3030 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 1020 3000 0 0 {name=l231 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 1085 2980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 3000 0 0 {name=RA6 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 2970 0 0 {name=l232 lab=fa_s}
+C {lab_pin.sym} 1300 3030 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 1280 3000 0 0 {name=l234 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 1345 2980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 3000 0 0 {name=RA7 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 2970 0 0 {name=l235 lab=fa_s}
+C {lab_pin.sym} 1560 3030 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} 1540 3000 0 0 {name=l237 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 1605 2980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3200 0 0 {name=RB1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3170 0 0 {name=l238 lab=fb_s}
+C {lab_pin.sym} 0 3230 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} -20 3200 0 0 {name=l240 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 45 3180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 260 3200 0 0 {name=RB2 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 3170 0 0 {name=l241 lab=fb_s}
+C {lab_pin.sym} 260 3230 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 240 3200 0 0 {name=l243 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 305 3180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 520 3200 0 0 {name=RB3 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 3170 0 0 {name=l244 lab=fb_s}
+C {lab_pin.sym} 520 3230 0 0 {name=l245 lab=vss}
+C {lab_pin.sym} 500 3200 0 0 {name=l246 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 565 3180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 780 3200 0 0 {name=RB4 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 3170 0 0 {name=l247 lab=fb_s}
+C {lab_pin.sym} 780 3230 0 0 {name=l248 lab=vss}
+C {lab_pin.sym} 760 3200 0 0 {name=l249 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 825 3180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 3200 0 0 {name=RB5 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 3170 0 0 {name=l250 lab=fb_s}
+C {lab_pin.sym} 1040 3230 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 1020 3200 0 0 {name=l252 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 1085 3180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 3200 0 0 {name=RB6 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 3170 0 0 {name=l253 lab=fb_s}
+C {lab_pin.sym} 1300 3230 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 1280 3200 0 0 {name=l255 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 1345 3180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 3200 0 0 {name=RB7 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 3170 0 0 {name=l256 lab=fb_s}
+C {lab_pin.sym} 1560 3230 0 0 {name=l257 lab=vss}
+C {lab_pin.sym} 1540 3200 0 0 {name=l258 lab=vss}
+T {degeneration unit, seven in parallel, 7 times RR over 3} 1605 3180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3400 0 0 {name=RR1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3370 0 0 {name=l259 lab=nr_s}
+C {lab_pin.sym} 0 3430 0 0 {name=l260 lab=nr_m1}
+C {lab_pin.sym} -20 3400 0 0 {name=l261 lab=vss}
+T {reference unit, three in series give 21 times RA} 45 3380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 260 3400 0 0 {name=RR2 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 3370 0 0 {name=l262 lab=nr_m1}
+C {lab_pin.sym} 260 3430 0 0 {name=l263 lab=nr_m2}
+C {lab_pin.sym} 240 3400 0 0 {name=l264 lab=vss}
+T {reference unit, three in series give 21 times RA} 305 3380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 520 3400 0 0 {name=RR3 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 3370 0 0 {name=l265 lab=nr_m2}
+C {lab_pin.sym} 520 3430 0 0 {name=l266 lab=vss}
+C {lab_pin.sym} 500 3400 0 0 {name=l267 lab=vss}
+T {reference unit, three in series give 21 times RA} 565 3380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3600 0 0 {name=RC1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3570 0 0 {name=l268 lab=nc_s}
+C {lab_pin.sym} 0 3630 0 0 {name=l269 lab=nc_m1}
+C {lab_pin.sym} -20 3600 0 0 {name=l270 lab=vss}
+T {cascode bias unit, seven in series track the sink drop} 45 3580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 260 3600 0 0 {name=RC2 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 3570 0 0 {name=l271 lab=nc_m1}
+C {lab_pin.sym} 260 3630 0 0 {name=l272 lab=nc_m2}
+C {lab_pin.sym} 240 3600 0 0 {name=l273 lab=vss}
+T {cascode bias unit, seven in series track the sink drop} 305 3580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 520 3600 0 0 {name=RC3 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 3570 0 0 {name=l274 lab=nc_m2}
+C {lab_pin.sym} 520 3630 0 0 {name=l275 lab=nc_m3}
+C {lab_pin.sym} 500 3600 0 0 {name=l276 lab=vss}
+T {cascode bias unit, seven in series track the sink drop} 565 3580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 780 3600 0 0 {name=RC4 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 3570 0 0 {name=l277 lab=nc_m3}
+C {lab_pin.sym} 780 3630 0 0 {name=l278 lab=nc_m4}
+C {lab_pin.sym} 760 3600 0 0 {name=l279 lab=vss}
+T {cascode bias unit, seven in series track the sink drop} 825 3580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 3600 0 0 {name=RC5 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 3570 0 0 {name=l280 lab=nc_m4}
+C {lab_pin.sym} 1040 3630 0 0 {name=l281 lab=nc_m5}
+C {lab_pin.sym} 1020 3600 0 0 {name=l282 lab=vss}
+T {cascode bias unit, seven in series track the sink drop} 1085 3580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 3600 0 0 {name=RC6 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 3570 0 0 {name=l283 lab=nc_m5}
+C {lab_pin.sym} 1300 3630 0 0 {name=l284 lab=nc_m6}
+C {lab_pin.sym} 1280 3600 0 0 {name=l285 lab=vss}
+T {cascode bias unit, seven in series track the sink drop} 1345 3580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 3600 0 0 {name=RC7 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 3570 0 0 {name=l286 lab=nc_m6}
+C {lab_pin.sym} 1560 3630 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 1540 3600 0 0 {name=l288 lab=vss}
+T {cascode bias unit, seven in series track the sink drop} 1605 3580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3800 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3770 0 0 {name=l289 lab=pre_out}
+C {lab_pin.sym} 0 3830 0 0 {name=l290 lab=vss}
+T {0.55 pF on pre_out, moves the loop crossover below the folding-node pole} 45 3780 0 0 0.18 0.18 {}

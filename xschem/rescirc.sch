@@ -74,7 +74,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l26 lab=ncs}
 C {lab_pin.sym} 20 170 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
 T {second M4 unit} 45 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=M5 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=M5 L=2 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 280 230 0 0 {name=l30 lab=ncp}
 C {lab_pin.sym} 280 170 0 0 {name=l31 lab=ncs}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=vdd}
 T {wide, keeps M4 0.2 V from vdd at ss_cold} 305 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=M6 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=M6 L=2 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
