@@ -10,16 +10,20 @@ import sys
 ENTRY = re.compile(r'^\s*onoise_total([._]\S+)\s*=\s*([-+0-9.eE]+)\s*$')
 PREAMP = 'xch.xcore.xpre.'
 PREAMP_GROUPS = (('input pair', ('xma', 'xmr')),
-                 ('folding sinks', ('xmna', 'xmnb', 'xra', 'xrb')),
+                 ('folding sinks', ('xmna', 'xmnb') + tuple(f'{name}{unit}' for name in ('xra', 'xrb')
+                                                            for unit in range(1, 8))),
                  ('NMOS cascodes', ('xmca', 'xmcb')),
                  ('PMOS loads and cascodes', ('xmla', 'xmlb', 'xmlca', 'xmlcb')),
                  ('vin_ref filter', ('xmpr1', 'xmpr2', 'xmrp', 'xmpg1', 'xmpg2', 'xmqt1', 'xmqt2', 'xmqa', 'xmqb',
                                      'xmph1', 'xmph2', 'xmnh', 'xmnt', 'xmcp', 'xmcr', 'xmsw',
                                      'xmf1', 'xmf2', 'xmf3', 'xmf4')))
+RESCIRC = 'xch.xcore.xrc.'
+RESCIRC_GROUPS = (('start-up and settling aid', ('xmsu', 'xmas', 'xmad', 'xmap', 'xmak', 'xmal', 'xman')),)
 BLOCKS = (('bias block', 'xch.xbias.'),
           ('shaper', 'xch.xsh.'),
-          ('resistance circuit', 'xch.xcore.xrc.'),
-          ('preamplifier bias and tail', PREAMP))
+          ('resistance circuit', RESCIRC),
+          ('preamplifier bias and tail', PREAMP),
+          ('drawn core, devices renumbered by extraction', 'xch.xcore.'))
 
 
 def device_name(key):
@@ -52,12 +56,13 @@ def shares(lines):
 
 
 def group_of(name):
-    """Names the group of one device: the preamplifier's own groups by exact name, the blocks by path."""
-    if name.startswith(PREAMP):
-        device = name[len(PREAMP):]
-        for group, devices in PREAMP_GROUPS:
-            if device in devices:
-                return group
+    """Names the group of one device: the core's own groups by exact name, the blocks by path."""
+    for path, groups in ((PREAMP, PREAMP_GROUPS), (RESCIRC, RESCIRC_GROUPS)):
+        if name.startswith(path):
+            device = name[len(path):]
+            for group, devices in groups:
+                if device in devices:
+                    return group
     for group, prefix in BLOCKS:
         if name.startswith(prefix):
             return group

@@ -1,17 +1,37 @@
-* damping ratio from the -3 dB band of the transimpedance, 1 A ac into the input node,
-* and the specification's rule Cp/(4 gm2) > Cf Rf at Rf = 100 MOhm with the gm2 of M8 at this leakage
+* damping ratio from the -3 dB band of the transimpedance (iac, 1 A ac into the input node), and the
+* specification's rule Cp/(4 gm2) > Cf Rf at Rf = 100 MOhm with gm2 of M8 at the leakage of iac.
+* gm2 is read as the step of M8's gate (ncp) when the leakage moves by 2%, because M8 takes all of
+* it; Cp and Cf are the deck's reference MIM units at this corner (xcp_unit times cp_units, xcf_unit).
 .control
-save pre_out
+save pre_out xch.xcore.xrc.ncp
 
-* rule, from the operating point and the mim values at this corner
+let leak = -1
+let leak = @iac[dc]
+let leak_low = leak*0.99
+let leak_high = leak*1.01
+
+* each op starts a new plot, so the values are carried as variables
+set leak = "$&leak"
+set leak_low = "$&leak_low"
+set leak_high = "$&leak_high"
+alter iac dc = $leak_low
 op
-let gm2 = -1
+let gate = v(xch.xcore.xrc.ncp)
+set gate_low = "$&gate"
+alter iac dc = $leak_high
+op
+let gate = v(xch.xcore.xrc.ncp)
+set gate_high = "$&gate"
+alter iac dc = $leak
+op
 let cf = -1
 let cp = -1
-let gm2 = @m.xch.xcore.xrc.xm8.msky130_fd_pr__nfet_01v8[gm]
-let cf = @c.xch.xcore.xcf.c1[capacitance]
-let cp = @c.xch.xcore.xrc.xcp1.c1[capacitance] + @c.xch.xcore.xrc.xcp2.c1[capacitance] + @c.xch.xcore.xrc.xcp3.c1[capacitance] + @c.xch.xcore.xrc.xcp4.c1[capacitance] + @c.xch.xcore.xrc.xcp5.c1[capacitance]
-if gm2 > 0 and cf > 0 and cp > 0
+let cf = @c.xcf_unit.c1[capacitance]
+let cp = $cp_units*@c.xcp_unit.c1[capacitance]
+let leak = $leak
+let gate_step = $gate_high - $gate_low
+if leak > 0 and gate_step > 0 and cf > 0 and cp > 0
+  let gm2 = 0.02*leak/gate_step
   let rule_ratio = cp/(4*gm2*cf*100e6)
   let gm2_ns = gm2*1e9
   let cp_pf = cp*1e12
@@ -21,7 +41,7 @@ if gm2 > 0 and cf > 0 and cp > 0
   echo "cf_pf = $&cf_pf"
   echo "rule_ratio = $&rule_ratio"
 else
-  echo "damping: gm2 of M8, Cp or Cf could not be read"
+  echo "damping: the leakage, the gate step of M8, Cp or Cf could not be read"
 end
 
 ac dec 100 1 100meg

@@ -43,22 +43,31 @@ class Transimpedance(unittest.TestCase):
         self.assertTrue(failed)
 
 
-def loop_devices(overdrive=0.1, cp_side=30, cf_side=10, m8_name='xm8'):
-    # stand-ins for the kit's cells with the same instance paths: a level-1 M8 whose gm is
-    # 1 uA/V^2 times its overdrive, and MIM units of 2 fF/um^2
-    return ('.model ntest nmos level=1 kp=1u vto=0.5 lambda=0\n'
-            '.subckt sky130_fd_pr__nfet_01v8 d g s b\nmsky130_fd_pr__nfet_01v8 d g s b ntest w=1u l=1u\n.ends\n'
+def loop_devices(gm2=100e-9, cp_side=30, cf_side=10, node='ncp'):
+    # stand-ins with the instance paths of the channel: M8's gate ncp moves by the leakage over gm2,
+    # and MIM units of 2 fF/um^2 as the deck's reference units; the leakage source iac drives pre_out
+    return ('rin in 0 1\ngdrive 0 pre_out in 0 1\n'
+            f'.subckt rc in\ne{node} {node} 0 in 0 {1 / gm2}\nr{node} {node} 0 1meg\n.ends\n'
+            '.subckt core in\nxrc in rc\n.ends\n.subckt ch in\nxcore in core\n.ends\nxch in ch\n'
             '.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1\nc1 c0 c1 {w*l*2e-15}\n.ends\n'
-            '.subckt rc\nvdrain d 0 1\nvgate g 0 ' + str(0.5 + overdrive) + '\n'
-            f'{m8_name} d g 0 0 sky130_fd_pr__nfet_01v8\n' +
-            ''.join(f'xcp{unit} ncp 0 sky130_fd_pr__cap_mim_m3_1 w={cp_side} l={cp_side}\n' for unit in range(1, 6)) +
-            'rcp ncp 0 1meg\n.ends\n'
-            f'.subckt core\nxrc rc\nxcf a 0 sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side}\nra a 0 1meg\n.ends\n'
-            '.subckt ch\nxcore core\n.ends\nxch ch')
+            f'xcp_unit 0 0 sky130_fd_pr__cap_mim_m3_1 w={cp_side} l={cp_side}\n'
+            f'xcf_unit 0 0 sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side}\n')
 
 
-def rule_ratio(overdrive=0.1, cp_side=30, cf_side=10):
-    return 5 * cp_side ** 2 / (4 * overdrive * 1e-6 * cf_side ** 2 * 100e6)
+def damping_circuit(resistance, capacitance, zeta, **options):
+    inductance = (2 * zeta * resistance) ** 2 * capacitance
+    return ('iac 0 in dc 2.5n ac 1\n'
+            f'r1 pre_out 0 {resistance}\nc1 pre_out 0 {capacitance}\nl1 pre_out 0 {inductance}\n' +
+            loop_devices(**options))
+
+
+def run_damping(circuit):
+    return run_deck(circuit, 'damping.ctl', 'set cp_units = 5\n')
+
+
+def rule_ratio(gm2=100e-9, cp_side=30, cf_side=10):
+    return 5 * cp_side ** 2 / (4 * gm2 * cf_side ** 2 * 100e6)
+
 
 class SaturationMargin(unittest.TestCase):
     # pre_out falls 60 mV in 100 ns from 1 us, so it is 45 mV down at 1.075 us
@@ -99,34 +108,38 @@ class SaturationMargin(unittest.TestCase):
 class Damping(unittest.TestCase):
     def test_known_damping_ratios(self):
         for zeta in (1.3, 0.6, 2.2):
-            figures, failed = run_deck(parallel_rlc(70e6, 0.2e-12, zeta) + '\n' + loop_devices(), 'damping.ctl')
+            figures, failed = run_damping(damping_circuit(70e6, 0.2e-12, zeta))
             self.assertFalse(failed)
             self.assertAlmostEqual(figures['zeta'], zeta, delta=zeta * 0.02)
 
     def test_response_without_a_band_prints_nothing(self):
-        figures, _ = run_deck('iac 0 pre_out dc 0 ac 1\nr1 pre_out 0 1meg\n' + loop_devices(), 'damping.ctl')
+        figures, _ = run_damping('iac 0 in dc 2.5n ac 1\nr1 pre_out 0 1meg\n' + loop_devices())
         self.assertNotIn('zeta', figures)
 
     def test_known_rule_ratio_on_both_sides_of_one(self):
-        for options in ({'overdrive': 0.1}, {'overdrive': 0.15}, {'overdrive': 0.1, 'cf_side': 12},
-                        {'overdrive': 0.1, 'cp_side': 25}):
-            figures, failed = run_deck(parallel_rlc(70e6, 0.2e-12, 1.3) + '\n' + loop_devices(**options),
-                                       'damping.ctl')
+        for options in ({'gm2': 100e-9}, {'gm2': 150e-9}, {'gm2': 100e-9, 'cf_side': 12},
+                        {'gm2': 100e-9, 'cp_side': 25}):
+            figures, failed = run_damping(damping_circuit(70e6, 0.2e-12, 1.3, **options))
             self.assertFalse(failed)
             expected = rule_ratio(**options)
             self.assertAlmostEqual(figures['rule_ratio'], expected, delta=expected * 0.01)
-        self.assertGreater(rule_ratio(overdrive=0.1), 1)
-        self.assertLess(rule_ratio(overdrive=0.15), 1)
+        self.assertGreater(rule_ratio(gm2=100e-9), 1)
+        self.assertLess(rule_ratio(gm2=150e-9), 1)
 
     def test_rule_parts_are_printed(self):
-        figures, _ = run_deck(parallel_rlc(70e6, 0.2e-12, 1.3) + '\n' + loop_devices(), 'damping.ctl')
+        figures, _ = run_damping(damping_circuit(70e6, 0.2e-12, 1.3))
         self.assertAlmostEqual(figures['gm2_ns'], 100, delta=0.5)
         self.assertAlmostEqual(figures['cp_pf'], 9.0, delta=0.01)
         self.assertAlmostEqual(figures['cf_pf'], 0.2, delta=0.001)
 
-    def test_missing_m8_prints_no_rule(self):
-        figures, failed = run_deck(parallel_rlc(70e6, 0.2e-12, 1.3) + '\n' + loop_devices(m8_name='xm7'),
-                                   'damping.ctl')
+    def test_missing_gate_node_prints_no_rule(self):
+        figures, failed = run_damping(damping_circuit(70e6, 0.2e-12, 1.3, node='other'))
+        self.assertTrue(failed)
+        self.assertNotIn('rule_ratio', figures)
+
+    def test_missing_reference_unit_prints_no_rule(self):
+        circuit = damping_circuit(70e6, 0.2e-12, 1.3).replace('xcf_unit', '* xcf_unit')
+        figures, failed = run_damping(circuit)
         self.assertTrue(failed)
         self.assertNotIn('rule_ratio', figures)
 

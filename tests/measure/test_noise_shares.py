@@ -44,11 +44,20 @@ class Shares(unittest.TestCase):
         # xmrt1 and xmrp begin like xmr, xmnr like xmna
         groups = noise_shares.group_shares({'xch.xcore.xpre.xmr': 40.0, 'xch.xcore.xpre.xmrt1': 7.0,
                                             'xch.xcore.xpre.xmnr': 3.0, 'xch.xcore.xpre.xmna': 20.0,
-                                            'xch.xcore.xpre.xra': 10.0, 'xch.xcore.xpre.xmlcb': 20.0})
+                                            'xch.xcore.xpre.xra7': 10.0, 'xch.xcore.xpre.xmlcb': 20.0})
         self.assertAlmostEqual(groups['input pair'], 40.0, places=6)
         self.assertAlmostEqual(groups['preamplifier bias and tail'], 10.0, places=6)
         self.assertAlmostEqual(groups['folding sinks'], 30.0, places=6)
         self.assertAlmostEqual(groups['PMOS loads and cascodes'], 20.0, places=6)
+
+    def test_rescirc_aid_and_drawn_core_groups(self):
+        groups = noise_shares.group_shares({'xch.xcore.xrc.xmsu': 1.0, 'xch.xcore.xrc.xman': 2.0,
+                                            'xch.xcore.xrc.xm8': 30.0, 'xch.xcore.x17': 60.0,
+                                            'xch.xsh.xamp.xm1': 7.0})
+        self.assertAlmostEqual(groups['start-up and settling aid'], 3.0, places=6)
+        self.assertAlmostEqual(groups['resistance circuit'], 30.0, places=6)
+        self.assertAlmostEqual(groups['drawn core, devices renumbered by extraction'], 60.0, places=6)
+        self.assertAlmostEqual(groups['shaper'], 7.0, places=6)
 
     def test_garbled_summary_fails(self):
         with self.assertRaises(ValueError):
