@@ -19,7 +19,7 @@ CORNERS = (
     ('fs_0c_1v7', 'fs', 1.7, 0, None),
     ('fs_70c_1v7', 'fs', 1.7, 70, None),
 )
-BENCHES = ('zt', 'damping', 'baseline', 'noise', 'preamp_loop', 'shaper_loop', 'shaper_pulse',
+BENCHES = ('zt', 'damping', 'baseline', 'noise', 'preamp_loop', 'shaper_loop', 'shaper_pulse', 'chain',
            'bias_startup', 'injector')
 FOLDER = os.path.join('build', 'crossings')
 FIGURES = re.compile(r'^(\S+) (\S+): (.*)$')
@@ -39,7 +39,9 @@ def configuration(source):
 
 
 def run(bench, corner, path):
-    result = subprocess.run(['signoff', 'sim', path, bench, '--corner', corner],
+    # every run gets a folder of its own, because runs of one bench share its default folder
+    out = os.path.join(FOLDER, 'runs', f'{bench}.{corner}')
+    result = subprocess.run(['signoff', 'sim', path, bench, '--corner', corner, '--out', out],
                             capture_output=True, text=True)
     for line in result.stdout.splitlines():
         match = FIGURES.match(line)
