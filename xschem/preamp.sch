@@ -434,21 +434,6 @@ C {lab_pin.sym} 1060 1570 0 0 {name=l204 lab=vss}
 C {lab_pin.sym} 1060 1630 0 0 {name=l205 lab=vss}
 C {lab_pin.sym} 1060 1600 0 0 {name=l206 lab=vss}
 T {vin_ref filter, nwell on vss keeps it in accumulation} 1085 1580 0 0 0.18 0.18 {}
-C {capa.sym} 1300 1600 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 1570 0 0 {name=l207 lab=pre_out}
-C {lab_pin.sym} 1300 1630 0 0 {name=l208 lab=vss}
-C {capa.sym} 0 1800 0 0 {name=Cw2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1770 0 0 {name=l209 lab=fa}
-C {lab_pin.sym} 0 1830 0 0 {name=l210 lab=vss}
-C {capa.sym} 260 1800 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 260 1770 0 0 {name=l211 lab=fb}
-C {lab_pin.sym} 260 1830 0 0 {name=l212 lab=vss}
-C {capa.sym} 520 1800 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 520 1770 0 0 {name=l213 lab=in}
-C {lab_pin.sym} 520 1830 0 0 {name=l214 lab=vss}
-C {capa.sym} 780 1800 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 780 1770 0 0 {name=l215 lab=tail}
-C {lab_pin.sym} 780 1830 0 0 {name=l216 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RA1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2970 0 0 {name=l217 lab=fa_s}
 C {lab_pin.sym} 0 3030 0 0 {name=l218 lab=vss}

@@ -207,18 +207,6 @@ C {lab_pin.sym} 1060 770 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 1060 830 0 0 {name=l97 lab=vcn}
 C {lab_pin.sym} 1060 800 0 0 {name=l98 lab=vss}
 T {start-up, on only while the iref node sits above vcn} 1085 780 0 0 0.18 0.18 {}
-C {capa.sym} 0 800 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 770 0 0 {name=l87 lab=ncp}
-C {lab_pin.sym} 0 830 0 0 {name=l88 lab=vss}
-C {capa.sym} 260 800 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 260 770 0 0 {name=l89 lab=ncs}
-C {lab_pin.sym} 260 830 0 0 {name=l90 lab=vss}
-C {capa.sym} 520 800 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 520 770 0 0 {name=l91 lab=vsense}
-C {lab_pin.sym} 520 830 0 0 {name=l92 lab=vss}
-C {capa.sym} 780 800 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 780 770 0 0 {name=l93 lab=iout}
-C {lab_pin.sym} 780 830 0 0 {name=l94 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MAS L=1 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -273,6 +261,3 @@ C {lab_pin.sym} 1060 970 0 0 {name=l122 lab=nl}
 C {lab_pin.sym} 1060 1030 0 0 {name=l123 lab=ncp}
 C {lab_pin.sym} 1060 1000 0 0 {name=l124 lab=vss}
 T {aid switch, an nfet so that no pmos junction leaks into cp} 1085 980 0 0 0.18 0.18 {}
-C {capa.sym} 1300 1000 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1300 970 0 0 {name=l125 lab=ng}
-C {lab_pin.sym} 1300 1030 0 0 {name=l126 lab=vss}
