@@ -1,0 +1,349 @@
+# coordinates in um on the 5 nm grid; magic's own snap, path, wire and grid are left alone
+proc ongrid {v} {expr {round($v * 200.0) / 200.0}}
+proc um {v} {format %.3fum [ongrid $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# manhattan wire through the points, squared ends
+proc route {layer width points} {
+    set h [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+proc via {kind x y} {
+    set h [expr {[dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind] / 2.0}]
+    box [um [expr {$x - $h}]] [um [expr {$y - $h}]] [um [expr {$x + $h}]] [um [expr {$y + $h}]]
+    sky130::${kind}_draw
+}
+
+# kit generator, bbox left edge at x and centred on y
+proc device {name type x y args} {
+    global dev
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+    select cell $name
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
+    move to [um $x] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+    select cell $name
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
+    select clear
+    set gap [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+    set dev($name) [dict merge {w 0 l 0 nf 1} $args \
+        [dict create cx [expr {($x1 + $x2) / 2.0}] cy [expr {($y1 + $y2) / 2.0}] gap $gap \
+             x1 $x1 y1 $y1 x2 $x2 y2 $y2]]
+    return $x2
+}
+
+proc param {name key} {global dev; dict get $dev($name) $key}
+
+# segments of one row, left to right, with a gap between bboxes
+proc row {type x y gap params segments} {
+    foreach {name nf} $segments {
+        set x [expr {[device $name $type $x $y {*}$params nf $nf guard 0] + $gap}]
+    }
+    expr {$x - $gap}
+}
+
+# x of source or drain column k = 0 .. nf
+proc col {name k} {
+    global dev
+    dict with dev($name) {expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}}
+}
+
+# x of the gate pad of finger k = 0 .. nf - 1
+proc pad {name k} {
+    global dev
+    dict with dev($name) {expr {$cx + ($k + 0.5 - $nf / 2.0) * ($l + 0.29)}}
+}
+
+proc pady {name side} {
+    global dev
+    dict with dev($name) {
+        expr {$side eq "n" ? $cy + $w / 2.0 + $gap : $cy - $w / 2.0 - $gap}
+    }
+}
+
+# metal1 bar over the gate pads of fingers first .. last on side n or s
+proc gatebar {name side first last} {
+    set y [pady $name $side]
+    set half [expr {([param $name l] - 0.04) / 2.0}]
+    rect m1 [expr {[pad $name $first] - $half}] [expr {$y - 0.115}] \
+        [expr {[pad $name $last] + $half}] [expr {$y + 0.115}]
+    return $y
+}
+
+# dummy: gates, sources and drains shorted on metal1 at both ends
+proc tie {name} {
+    set nf [param $name nf]
+    foreach side {n s} sign {1 -1} {
+        set y [pady $name $side]
+        rect m1 [expr {[col $name 0] - 0.115}] [expr {$y - $sign * 0.4}] \
+            [expr {[col $name $nf] + 0.115}] [expr {$y + $sign * 0.115}]
+    }
+}
+
+# via1 on the listed columns at height y, joined by a metal2 strap
+proc strap {name cols y {width 0.4}} {
+    foreach k $cols {via via1 [col $name $k] $y}
+    route m2 $width [list [col $name [lindex $cols 0]] $y [col $name [lindex $cols end]] $y]
+}
+
+proc evens {nf} {set c {}; for {set k 0} {$k <= $nf} {incr k 2} {lappend c $k}; return $c}
+proc odds {nf} {set c {}; for {set k 1} {$k <= $nf} {incr k 2} {lappend c $k}; return $c}
+
+# vias from metal a up to metal b at one point
+proc stack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {via via$m $x $y}
+}
+
+proc tag {net layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+}
+
+proc ring {type x1 y1 x2 y2 args} {
+    if {$type eq "n"} {
+        set p {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set p {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+    box [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]] \
+        [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [dict merge $sky130::ruleset $p $args]
+    # the kit's ring leaves a boundary property on the cell it is drawn in
+    property FIXED_BBOX ""
+    # metal1 of adjacent sides meets in a notch at the corners
+    if {[dict exists $args viagb]} {
+        foreach x [list $x1 $x2] {
+            foreach y [list $y1 $y2] {
+                rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+        }
+    }
+}
+
+# tap across a group from one side of its ring to the other, to keep every diffusion near a tap
+proc tapbar {type x1 x2 y} {
+    box [um [expr {($x1 + $x2) / 2.0}]] [um $y] [um [expr {($x1 + $x2) / 2.0}]] [um $y]
+    if {$type eq "n"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
+    sky130::draw_contact [expr {$x2 - $x1}] 0 0 0.08 0.17 $diff $cont li horz
+}
+
+load core
+
+# folding sinks, a 2d common centroid of XMNA and XMNB around XMNR
+set sink {w 10 l 4}
+set y 7.14
+foreach segments {
+    {sink_d1 1 sink_a1 11 sink_d2 1 sink_b1 10 sink_d3 1}
+    {sink_d4 1 sink_b2 11 sink_r1 1 sink_a2 10 sink_d5 1}
+    {sink_d6 1 sink_a3 10 sink_r2 1 sink_b3 11 sink_d7 1}
+    {sink_d8 1 sink_b4 10 sink_d9 1 sink_a4 11 sink_d10 1}
+} {
+    set xend [row nfet_01v8 1.7 $y 0.36 $sink $segments]
+    set y [expr {$y + 12.08}]
+}
+set sink_ring_x2 [expr {$xend + 0.7}]
+set sink_ring_y2 [expr {$y - 12.08 + 6.14}]
+ring n 1.0 1.0 $sink_ring_x2 $sink_ring_y2 viagl 100 viagr 100 viagb 100 viagt 100
+
+# sink wiring: one metal2 level per net in every row, metal3 across the rows
+set sink_rows {
+    {sink_a1 a sink_d2 d sink_b1 b}
+    {sink_b2 b sink_r1 r sink_a2 a}
+    {sink_a3 a sink_r2 r sink_b3 b}
+    {sink_b4 b sink_d9 d sink_a4 a}
+}
+set sink_levels {fa_s -3.75 104.5 fb_s -2.5 106.0 fa 2.5 47.0 fb 3.75 62.0}
+set x_vbn 51.0
+set x_nrd 56.0
+set x_nrs 103.0
+foreach segments $sink_rows {
+    set y [param [lindex $segments 0] cy]
+    foreach {name role} $segments {
+        set nf [param $name nf]
+        switch $role {
+            a {
+                strap $name [evens $nf] [expr {$y - 3.75}]
+                strap $name [odds $nf] [expr {$y + 2.5}]
+            }
+            b {
+                strap $name [evens $nf] [expr {$y - 2.5}]
+                strap $name [odds $nf] [expr {$y + 3.75}]
+            }
+            r {
+                strap $name 0 [expr {$y - 1.25}]
+                strap $name 1 [expr {$y + 1.25}]
+                route m2 0.4 [list [col $name 0] [expr {$y - 1.25}] $x_nrs [expr {$y - 1.25}]]
+                route m2 0.4 [list [col $name 1] [expr {$y + 1.25}] $x_nrd [expr {$y + 1.25}]]
+                via via2 $x_nrs [expr {$y - 1.25}]
+                via via2 $x_nrd [expr {$y + 1.25}]
+            }
+            d {tie $name}
+        }
+    }
+    foreach {net level x} $sink_levels {
+        route m2 0.4 [list 6.8 [expr {$y + $level}] [expr {max($x, 102.5)}] [expr {$y + $level}]]
+        via via2 $x [expr {$y + $level}]
+    }
+
+    # gates on the top pads; the middle dummy of rows 1 and 4 is bridged on metal2
+    set left [lindex $segments 0]
+    set right [lindex $segments 4]
+    set bar [pady $left n]
+    if {[lindex $segments 3] eq "d"} {
+        gatebar $left n 0 [expr {[param $left nf] - 1}]
+        gatebar $right n 0 [expr {[param $right nf] - 1}]
+        set x1 [pad $left [expr {[param $left nf] - 2}]]
+        set x2 [pad $right 1]
+        via via1 $x1 $bar
+        via via1 $x2 $bar
+        route m2 0.4 [list $x1 $bar $x2 $bar]
+    } else {
+        set half [expr {([param $left l] - 0.04) / 2.0}]
+        rect m1 [expr {[pad $left 0] - $half}] [expr {$bar - 0.115}] \
+            [expr {[pad $right [expr {[param $right nf] - 1}]] + $half}] [expr {$bar + 0.115}]
+        via via1 $x_vbn $bar
+    }
+    via via2 $x_vbn $bar
+}
+
+# end dummies to the ring, middle dummies to the ring on metal3 from their bottom pads, clear of the gate bridges
+foreach name {sink_d1 sink_d4 sink_d6 sink_d8} {
+    tie $name
+    route m1 0.3 [list 1.0 [param $name cy] [col $name 0] [param $name cy]]
+}
+foreach name {sink_d3 sink_d5 sink_d7 sink_d10} {
+    tie $name
+    route m1 0.3 [list [col $name 1] [param $name cy] $sink_ring_x2 [param $name cy]]
+}
+foreach name {sink_d2 sink_d9} ring_y [list 1.0 $sink_ring_y2] {
+    set x [param $name cx]
+    set y [pady $name s]
+    stack $x $y 1 3
+    route m3 0.4 [list $x $y $x $ring_y]
+    stack $x $ring_y 1 3
+}
+
+# metal3 across the rows, leaving upwards
+foreach x [list 47.0 62.0 104.5 106.0 $x_vbn] {
+    route m3 0.4 [list $x [expr {[param sink_a1 cy] - 4}] $x $sink_ring_y2]
+}
+route m3 0.4 [list $x_nrd [param sink_r1 cy] $x_nrd $sink_ring_y2]
+route m3 0.4 [list $x_nrs [expr {[param sink_r1 cy] - 1.25}] $x_nrs $sink_ring_y2]
+foreach {net x} [list fa 47.0 fb 62.0 fa_s 104.5 fb_s 106.0 vbn $x_vbn nr_d $x_nrd nr_s $x_nrs] {
+    tag xpre_$net m3 $x [expr {$sink_ring_y2 - 1.0}]
+}
+tapbar n 1.0 $sink_ring_x2 [expr {([param sink_r1 cy] + [param sink_r2 cy]) / 2.0}]
+
+# degeneration, channel current and cascode bias resistors, one array
+device res res_high_po_1p41 110.5 33.0 l 34 nx 24
+
+# folded cascodes and the sink reference cascode
+device MCA nfet_01v8 44.0 70.0 w 20 l 1 nf 3
+device MNRC nfet_01v8 52.5 70.0 w 30 l 1 nf 2
+device MCB nfet_01v8 59.8 70.0 w 20 l 1 nf 3
+
+# bias diodes of the cascodes
+device MNC nfet_01v8 4.0 60.0 w 1.6 l 1 nf 1
+device MN3 nfet_01v8 9.0 60.0 w 5 l 2 nf 1
+device MNP nfet_01v8 15.0 60.0 w 5 l 2 nf 1
+
+# quad: XMA on in and XMR on vin_f, a quarter each in the four corners
+set pair {w 20 l 0.4}
+set quad_x 46.035
+row pfet_01v8 $quad_x 126.5 0 $pair {quad_d1 1 quad_n 20 quad_d2 1}
+row pfet_01v8 $quad_x 103.1 0 $pair {quad_d3 1 quad_s 20 quad_d4 1}
+ring p [expr {$quad_x - 0.7}] 92.9 [expr {$quad_x + 17.13 + 0.7}] 136.7
+
+# pmos loads, ABBA with dummies, and their cascodes
+set load {w 25 l 1}
+row pfet_01v8 26.0 110.0 0 $load {load_d1 1 load 8 load_d2 1}
+ring p 25.3 96.3 [expr {26.0 + 14.85 + 0.7}] 123.7
+device MLCA pfet_01v8 14.0 110.0 w 20 l 1 nf 2
+device MLCB pfet_01v8 19.5 110.0 w 20 l 1 nf 2
+
+# m5 and m6, ABBA with dummies
+set sense {w 20 l 2}
+row pfet_01v8 67.0 110.0 0 $sense {sense_d1 1 sense 4 sense_d2 1}
+ring p 66.3 98.8 [expr {67.0 + 15.69 + 0.7}] 121.2
+
+# tail source, three rows of 27 units, and its gate filter capacitors
+foreach name {MT1 MT2 MT3} y {148.0 165.6 183.2} {
+    device $name pfet_01v8 22.85 $y w 15 l 2 nf 27
+}
+device MCT1 pfet_01v8 87.0 153.0 w 20 l 20 nf 1
+device MCT2 pfet_01v8 87.0 176.0 w 20 l 20 nf 1
+
+# preamplifier bias mirror
+device MB pfet_01v8 1.0 180.0 w 15 l 2 nf 2
+device MP1 pfet_01v8 8.0 180.0 w 15 l 2 nf 2
+device MP2 pfet_01v8 15.0 180.0 w 15 l 2 nf 1
+device MP3 pfet_01v8 1.0 162.0 w 7.5 l 2 nf 1
+device MPC pfet_01v8 6.0 162.0 w 1.5 l 3 nf 1
+
+# mirror gate filter, two stacks of L 20 um units
+device MRT12 nfet_01v8 1.0 196.0 w 1 l 20 nf 2
+device MRT34 nfet_01v8 44.0 196.0 w 1 l 20 nf 2
+
+# vin_ref filter capacitors, on an nwell of their own tied to vss
+device MF1 pfet_01v8 111.0 66.0 w 20 l 20 nf 1
+device MF2 pfet_01v8 133.0 66.0 w 20 l 20 nf 1
+device MF3 pfet_01v8 111.0 88.2 w 20 l 20 nf 1
+device MF4 pfet_01v8 133.0 88.2 w 20 l 20 nf 1
+device MCP nfet_01v8 156.0 66.0 w 20 l 20 nf 1
+device MCL nfet_01v8 156.0 88.2 w 20 l 20 nf 1
+device MCR nfet_01v8 160.0 40.0 w 10 l 10 nf 1
+device MRP nfet_01v8 175.0 27.0 w 50 l 0.5 nf 1
+
+# vin_ref copy, replica and return mirror
+device MPG pfet_01v8 111.0 104.0 w 1 l 20 nf 2
+device MQT1 pfet_01v8 111.0 108.0 w 1 l 20 nf 2
+device MQT2 pfet_01v8 111.0 112.0 w 1 l 20 nf 2
+device MPH1 pfet_01v8 111.0 116.0 w 1 l 20 nf 2
+device MPH2 pfet_01v8 111.0 120.0 w 1 l 20 nf 2
+device MQA pfet_01v8 155.0 110.0 w 10 l 2 nf 1
+device MQB pfet_01v8 160.0 110.0 w 10 l 2 nf 1
+device MNH nfet_01v8 111.0 127.0 w 1 l 20 nf 2
+device MNT nfet_01v8 111.0 131.0 w 1 l 20 nf 2
+device MPR nfet_01v8 111.0 135.0 w 1 l 20 nf 2
+device MSW nfet_01v8 155.0 130.0 w 1 l 0.5 nf 1
+
+# resistance circuit: MD, M1 and M9, then the cascodes
+set unit {w 10 l 10}
+row nfet_01v8 112.0 146.0 0.36 $unit {unit_d1 1 M1 1 MD 1 M9 1 unit_d2 1}
+device MDC nfet_01v8 112.0 160.0 w 10 l 10 nf 1
+device M2 nfet_01v8 125.0 160.0 w 10 l 10 nf 1
+device M7 nfet_01v8 138.0 160.0 w 1 l 1 nf 1
+device M8 nfet_01v8 142.0 160.0 w 1 l 2 nf 1
+device MAS nfet_01v8 170.0 150.0 w 20 l 1 nf 1
+device MAK nfet_01v8 147.0 160.0 w 2 l 2 nf 1
+device MAN nfet_01v8 152.0 160.0 w 1 l 1 nf 1
+device MN12 nfet_01v8 112.0 168.0 w 1 l 20 nf 2
+device MSU nfet_01v8 155.0 168.0 w 1 l 20 nf 1
+
+# resistance circuit pmos: M4A, M3 and M4B, the cascode bias legs and the aid
+row pfet_01v8 112.0 180.0 0 $unit {unit_d3 1 M4A 1 M3 1 M4B 1 unit_d4 1}
+row pfet_01v8 112.0 193.0 0 $unit {MLA 1 MLB 1 MLC 1}
+device MCG pfet_01v8 150.0 195.0 w 20 l 20 nf 1
+device MAD pfet_01v8 90.0 100.0 w 1 l 2 nf 1
+device MAP pfet_01v8 95.0 100.0 w 4 l 2 nf 1
+device MAL pfet_01v8 100.0 100.0 w 4 l 4 nf 1
+
+# feedback, compensation and leakage-loop capacitors
+device CF cap_mim_m3_1 70.0 112.0 w 10 l 10
+device CC cap_mim_m3_1 14.0 85.0 w 16 l 16
+foreach name {CP1 CP2 CP3 CP4 CP5} x {112.0 144.7 112.0 144.7 112.0} y {20.0 20.0 51.0 51.0 82.0} {
+    device $name cap_mim_m3_1 $x $y w 30 l 30
+}
+
+gds write build/layout/core.gds
