@@ -246,54 +246,203 @@ foreach {net x} [list fa 47.0 fb 62.0 fa_s 104.5 fb_s 106.0 vbn $x_vbn nr_d $x_n
 tapbar n 1.0 $sink_ring_x2 [expr {([param sink_r1 cy] + [param sink_r2 cy]) / 2.0}]
 
 # degeneration, channel current and cascode bias resistors, one array
-device res res_high_po_1p41 110.5 33.0 l 34 nx 24
+# units left to right: RR1 to RR3, RA and RB interleaved, RC7 to RC1
+device res res_high_po_1p41 110.5 33.0 l 34 nx 24 viagb 100
+proc unit {k} {expr {[param res x1] + 1.535 + 1.89 * $k}}
+set res_top [expr {[param res cy] + 18.0}]
+set res_bottom [expr {[param res cy] - 18.0}]
+foreach {a b} {1 2 17 18 19 20 21 22} {
+    rect m1 [unit $a] [expr {$res_top - 0.5}] [unit $b] [expr {$res_top + 0.5}]
+}
+foreach {a b} {0 1 18 19 20 21 22 23} {
+    rect m1 [unit $a] [expr {$res_bottom - 0.5}] [unit $b] [expr {$res_bottom + 0.5}]
+}
+rect m1 [unit 2] [expr {$res_bottom - 0.5}] [unit 17] [expr {$res_bottom + 0.5}]
+foreach k {2 9 17} {
+    rect m1 [expr {[unit $k] - 0.2}] [param res y1] [expr {[unit $k] + 0.2}] $res_bottom
+}
+
+# sink sources and the reference resistor string from the sink block's metal3
+foreach {net x level units} {fa_s 104.5 0.65 {3 5 7 9 11 13 15} fb_s 106.0 -0.05 {4 6 8 10 12 14 16} nr_s 103.0 -0.75 0} {
+    set y [expr {$res_top + $level}]
+    route m3 0.4 [list $x $sink_ring_y2 $x $y]
+    via via2 $x $y
+    route m2 0.4 [list $x $y [unit [lindex $units end]] $y]
+    foreach k $units {via via1 [unit $k] $y}
+}
 
 # folded cascodes and the sink reference cascode
 device MCA nfet_01v8 44.0 70.0 w 20 l 1 nf 3
 device MNRC nfet_01v8 52.5 70.0 w 30 l 1 nf 2
 device MCB nfet_01v8 59.8 70.0 w 20 l 1 nf 3
+strap MCA {0 2} 64.0
+strap MCA {1 3} 76.0
+strap MCB {0 2} 64.0
+strap MCB {1 3} 78.0
+strap MNRC {0 2} 60.0
+strap MNRC 1 80.0
+route m2 0.4 [list [col MNRC 1] 80.0 $x_nrd 80.0]
+via via2 $x_nrd 80.0
+route m3 0.4 [list $x_nrd $sink_ring_y2 $x_nrd 80.0]
+route m3 0.4 [list $x_vbn $sink_ring_y2 $x_vbn 60.0]
+route m2 0.4 [list $x_vbn 60.0 [col MNRC 0] 60.0]
+via via2 $x_vbn 60.0
+via via2 47.0 64.0
+via via2 62.0 64.0
+
+# cascode gates on vbnc, joined above the three devices
+foreach name {MCA MNRC MCB} {
+    set nf [param $name nf]
+    set y [gatebar $name n 0 [expr {$nf - 1}]]
+    set x [pad $name [expr {$nf - 1}]]
+    via via1 $x $y
+    route m2 0.4 [list $x $y $x 88.0]
+}
+route m2 0.4 [list 5.0 88.0 [pad MCB 2] 88.0]
+
+# quad: XMA on in and XMR on vin_f, a quarter each in the four corners
+set pair {w 20 l 0.4}
+row pfet_01v8 43.3 126.5 0 $pair {quad_d1 1 quad_n 40 quad_d2 1}
+set quad_end [row pfet_01v8 43.3 103.1 0 $pair {quad_d3 1 quad_s 40 quad_d4 1}]
+ring p 42.6 91.9 [expr {$quad_end + 0.7}] 137.7 viagl 100 viagr 100
+# one nwell with the loads and m5/m6 beside it; a tap between the rows for latch-up
+rect nwell 41.5 96.04 42.9 123.96
+rect nwell [expr {$quad_end + 0.9}] 98.54 76.6 121.46
+tapbar p 42.6 [expr {$quad_end + 0.7}] 114.8
+foreach name {quad_d1 quad_d3} {
+    tie $name
+    route m1 0.3 [list 42.6 [param $name cy] [col $name 0] [param $name cy]]
+}
+foreach name {quad_d2 quad_d4} {
+    tie $name
+    route m1 0.3 [list [col $name 1] [param $name cy] [expr {$quad_end + 0.7}] [param $name cy]]
+}
+
+# quad straps: tail, fa and fb at three levels of each row
+set x_tail {52.0 57.0}
+foreach name {quad_n quad_s} fa_cols [list [odds 19] [lrange [odds 39] 10 end]] fb_cols [list [lrange [odds 39] 10 end] [odds 19]] {
+    set y [param $name cy]
+    strap $name [evens 40] [expr {$y + 5}]
+    strap $name $fa_cols $y
+    strap $name $fb_cols [expr {$y - 5}]
+    foreach level {5 0 -5} {
+        route m2 0.4 [list [col $name 0] [expr {$y + $level}] [col $name 40] [expr {$y + $level}]]
+    }
+    via via2 47.0 $y
+    via via2 62.0 [expr {$y - 5}]
+    foreach x $x_tail {via via2 $x [expr {$y + 5}]}
+
+    # both pad rows barred: lone pads of this gate length are below the metal1 area rule
+    foreach side {n s} {
+        gatebar $name $side 0 19
+        gatebar $name $side 20 39
+    }
+}
+route m3 0.4 [list 47.0 64.0 47.0 126.5]
+route m3 0.4 [list 62.0 64.0 62.0 121.5]
+
+# quad gates: in and vin_f between the rows, reached by metal1 stubs from the facing bars
+set y_in 115.2
+set y_vin_f 114.4
+foreach {name finger side line} [list quad_n 4 s $y_in quad_n 24 s $y_vin_f quad_s 15 n $y_vin_f quad_s 35 n $y_in] {
+    set x [pad $name $finger]
+    route m1 0.3 [list $x [pady $name $side] $x $line]
+    via via1 $x $line
+}
+route m2 0.4 [list [pad quad_n 4] $y_in 77.0 $y_in]
+route m2 0.4 [list [pad quad_s 15] $y_vin_f 77.0 $y_vin_f]
+
+# tail source, three rows of 27 units
+foreach name {MT1 MT2 MT3} y {148.0 165.6 183.2} {
+    device $name pfet_01v8 22.85 $y w 15 l 2 nf 27
+    strap $name [evens 27] [expr {$y + 4}]
+    strap $name [odds 27] [expr {$y - 4}]
+    foreach x $x_tail {via via2 $x [expr {$y - 4}]}
+    set bar [gatebar $name n 0 26]
+    foreach x [list [pad $name 0] [pad $name 26]] {stack $x $bar 1 3}
+}
+foreach x $x_tail {route m3 0.8 [list $x 108.1 $x [expr {183.2 - 4}]]}
+foreach x [list [pad MT1 0] [pad MT1 26]] {route m3 0.4 [list $x [pady MT1 n] $x [pady MT3 n]]}
+
+# pmos loads, ABBA with dummies: la on fingers 0, 1, 6 and 7, lb on 2 to 5
+set load {w 25 l 1}
+row pfet_01v8 26.0 110.0 0 $load {load_d1 1 load 8 load_d2 1}
+ring p 25.3 96.3 41.55 123.7 viagl 100 viagr 100
+foreach name {load_d1 load_d2} x {25.3 41.55} k {0 1} {
+    tie $name
+    route m1 0.3 [list $x [param $name cy] [col $name $k] [param $name cy]]
+}
+device MLCA pfet_01v8 14.0 110.0 w 20 l 1 nf 2
+device MLCB pfet_01v8 18.25 110.0 w 20 l 1 nf 2
+strap load {0 2 4 6 8} 119.0
+strap load {1 7} 113.0
+strap load {3 5} 107.0
+strap MLCA {0 2} 113.0
+strap MLCA 1 116.0
+strap MLCB {0 2} 107.0
+strap MLCB 1 104.0
+route m2 0.4 [list [col MLCA 2] 113.0 [col load 1] 113.0]
+route m2 0.4 [list [col MLCB 2] 107.0 [col load 3] 107.0]
+route m2 0.4 [list [col load 8] 119.0 41.55 119.0]
+via via1 41.55 119.0
+
+# pre_out and ob from the nmos cascodes up the left of the loads
+set x_pre 22.0
+set x_ob 24.0
+route m2 0.4 [list [col MCA 1] 76.0 $x_pre 76.0]
+route m2 0.4 [list [col MCB 1] 78.0 $x_ob 78.0]
+via via2 $x_pre 76.0
+via via2 $x_ob 78.0
+route m2 0.4 [list [col MLCA 1] 116.0 $x_pre 116.0]
+via via2 $x_pre 116.0
+route m2 0.4 [list [col MLCB 1] 104.0 $x_ob 104.0]
+via via2 $x_ob 104.0
+route m3 0.4 [list $x_pre 76.0 $x_pre 116.0]
+route m3 0.4 [list $x_ob 78.0 $x_ob 104.0]
+set bar [gatebar load s 0 7]
+via via1 [pad load 0] $bar
+route m2 0.4 [list [pad load 0] $bar $x_ob $bar]
+via via2 $x_ob $bar
+
+# load cascode gates on vbpc
+set bar [gatebar MLCA n 0 1]
+rect m1 [pad MLCA 0] [expr {$bar - 0.115}] [pad MLCB 1] [expr {$bar + 0.115}]
+
+# compensation capacitor on pre_out
+device CC cap_mim_m3_1 26.0 85.2 w 16 l 16
+via via3 $x_pre 85.2
+route m4 0.8 [list $x_pre 85.2 30.0 85.2]
+
+# m5 and m6, ABBA with dummies
+set sense {w 20 l 2}
+row pfet_01v8 77.0 110.0 0 $sense {sense_d1 1 sense 4 sense_d2 1}
+ring p 76.3 98.8 [expr {77.0 + 15.69 + 0.7}] 121.2
 
 # bias diodes of the cascodes
 device MNC nfet_01v8 4.0 60.0 w 1.6 l 1 nf 1
 device MN3 nfet_01v8 9.0 60.0 w 5 l 2 nf 1
 device MNP nfet_01v8 15.0 60.0 w 5 l 2 nf 1
 
-# quad: XMA on in and XMR on vin_f, a quarter each in the four corners
-set pair {w 20 l 0.4}
-set quad_x 46.035
-row pfet_01v8 $quad_x 126.5 0 $pair {quad_d1 1 quad_n 20 quad_d2 1}
-row pfet_01v8 $quad_x 103.1 0 $pair {quad_d3 1 quad_s 20 quad_d4 1}
-ring p [expr {$quad_x - 0.7}] 92.9 [expr {$quad_x + 17.13 + 0.7}] 136.7
-
-# pmos loads, ABBA with dummies, and their cascodes
-set load {w 25 l 1}
-row pfet_01v8 26.0 110.0 0 $load {load_d1 1 load 8 load_d2 1}
-ring p 25.3 96.3 [expr {26.0 + 14.85 + 0.7}] 123.7
-device MLCA pfet_01v8 14.0 110.0 w 20 l 1 nf 2
-device MLCB pfet_01v8 19.5 110.0 w 20 l 1 nf 2
-
-# m5 and m6, ABBA with dummies
-set sense {w 20 l 2}
-row pfet_01v8 67.0 110.0 0 $sense {sense_d1 1 sense 4 sense_d2 1}
-ring p 66.3 98.8 [expr {67.0 + 15.69 + 0.7}] 121.2
-
-# tail source, three rows of 27 units, and its gate filter capacitors
-foreach name {MT1 MT2 MT3} y {148.0 165.6 183.2} {
-    device $name pfet_01v8 22.85 $y w 15 l 2 nf 27
-}
+# tail gate filter capacitors
 device MCT1 pfet_01v8 87.0 153.0 w 20 l 20 nf 1
 device MCT2 pfet_01v8 87.0 176.0 w 20 l 20 nf 1
 
 # preamplifier bias mirror
-device MB pfet_01v8 1.0 180.0 w 15 l 2 nf 2
-device MP1 pfet_01v8 8.0 180.0 w 15 l 2 nf 2
-device MP2 pfet_01v8 15.0 180.0 w 15 l 2 nf 1
-device MP3 pfet_01v8 1.0 162.0 w 7.5 l 2 nf 1
-device MPC pfet_01v8 6.0 162.0 w 1.5 l 3 nf 1
+device MB pfet_01v8 1.0 129.99 w 15 l 2 nf 2
+device MP1 pfet_01v8 1.0 112.8 w 15 l 2 nf 2
+device MP2 pfet_01v8 7.25 129.99 w 15 l 2 nf 1
+device MP3 pfet_01v8 7.25 116.55 w 7.5 l 2 nf 1
+device MPC pfet_01v8 7.25 109.86 w 1.5 l 3 nf 1
 
 # mirror gate filter, two stacks of L 20 um units
 device MRT12 nfet_01v8 1.0 196.0 w 1 l 20 nf 2
 device MRT34 nfet_01v8 44.0 196.0 w 1 l 20 nf 2
+
+foreach {net layer x y} [list pre_out m3 $x_pre 100.0 xpre_ob m3 $x_ob 90.0 xpre_tail m3 52.0 135.0 \
+        xpre_vbnc m2 40.0 88.0 xpre_la m2 24.0 113.0 xpre_lb m2 24.0 107.0 in m2 64.0 $y_in \
+        xpre_vin_f m2 64.0 $y_vin_f xpre_fa m3 47.0 90.0 xpre_fb m3 62.0 90.0] {
+    tag $net $layer $x $y
+}
 
 # vin_ref filter capacitors, on an nwell of their own tied to vss
 device MF1 pfet_01v8 111.0 66.0 w 20 l 20 nf 1
@@ -341,9 +490,21 @@ device MAL pfet_01v8 100.0 100.0 w 4 l 4 nf 1
 
 # feedback, compensation and leakage-loop capacitors
 device CF cap_mim_m3_1 70.0 112.0 w 10 l 10
-device CC cap_mim_m3_1 14.0 85.0 w 16 l 16
-foreach name {CP1 CP2 CP3 CP4 CP5} x {112.0 144.7 112.0 144.7 112.0} y {20.0 20.0 51.0 51.0 82.0} {
+
+# cp: five units, bottom plates merged on metal3, top plates joined on metal4 through the
+# row gaps, which are wide enough to pass the bottom-plate contacts on metal4
+foreach name {CP1 CP2 CP3 CP4 CP5} x {112.0 144.46 112.0 144.46 112.0} y {20.0 20.0 52.0 52.0 84.0} {
     device $name cap_mim_m3_1 $x $y w 30 l 30
+}
+rect m3 [param CP1 x1] [param CP1 y1] [param CP4 x2] [param CP4 y2]
+rect m3 [param CP5 x1] [param CP5 y1] [param CP5 x2] [param CP5 y2]
+foreach {a b} {CP1 CP3 CP3 CP5 CP2 CP4} {
+    set x [param $a cx]
+    route m4 2.0 [list [expr {$x - 2}] [param $a cy] [expr {$x - 2}] [param $b cy]]
+}
+foreach {a b} {CP1 CP2 CP3 CP4} {
+    set y [expr {[param $a y2] + 0.8}]
+    route m4 1.0 [list [expr {[param $a cx] - 2}] $y [expr {[param $b cx] - 2}] $y]
 }
 
 gds write build/layout/core.gds
