@@ -102,6 +102,10 @@ proc odds {nf} {set c {}; for {set k 1} {$k <= $nf} {incr k 2} {lappend c $k}; r
 # vias from metal a up to metal b at one point
 proc stack {x y a b} {
     for {set m $a} {$m < $b} {incr m} {via via$m $x $y}
+    # metal3 and metal4 landing pads meet the minimum area
+    for {set m [expr {max($a + 1, 3)}]} {$m <= $b} {incr m} {
+        rect m$m [expr {$x - 0.28}] [expr {$y - 0.28}] [expr {$x + 0.28}] [expr {$y + 0.28}]
+    }
 }
 
 proc tag {net layer x y} {
@@ -306,8 +310,8 @@ row pfet_01v8 43.3 126.5 0 $pair {quad_d1 1 quad_n 40 quad_d2 1}
 set quad_end [row pfet_01v8 43.3 103.1 0 $pair {quad_d3 1 quad_s 40 quad_d4 1}]
 ring p 42.6 91.9 [expr {$quad_end + 0.7}] 137.7 viagl 100 viagr 100
 # one nwell with the loads and m5/m6 beside it; a tap between the rows for latch-up
-rect nwell 41.5 96.04 42.9 123.96
-rect nwell [expr {$quad_end + 0.9}] 98.54 76.6 121.46
+rect nwell 41.5 96.035 42.9 123.965
+rect nwell [expr {$quad_end + 0.9}] 98.535 76.6 121.465
 tapbar p 42.6 [expr {$quad_end + 0.7}] 114.8
 foreach name {quad_d1 quad_d3} {
     tie $name
@@ -353,7 +357,7 @@ route m2 0.4 [list [pad quad_n 4] $y_in 77.0 $y_in]
 route m2 0.4 [list [pad quad_s 15] $y_vin_f 77.0 $y_vin_f]
 
 # tail source, three rows of 27 units
-foreach name {MT1 MT2 MT3} y {148.0 165.6 183.2} {
+foreach name {MT1 MT2 MT3} y {148.0 165.19 182.38} {
     device $name pfet_01v8 22.85 $y w 15 l 2 nf 27
     strap $name [evens 27] [expr {$y + 4}]
     strap $name [odds 27] [expr {$y - 4}]
@@ -361,7 +365,7 @@ foreach name {MT1 MT2 MT3} y {148.0 165.6 183.2} {
     set bar [gatebar $name n 0 26]
     foreach x [list [pad $name 0] [pad $name 26]] {stack $x $bar 1 3}
 }
-foreach x $x_tail {route m3 0.8 [list $x 108.1 $x [expr {183.2 - 4}]]}
+foreach x $x_tail {route m3 0.8 [list $x 108.1 $x [expr {182.38 - 4}]]}
 foreach x [list [pad MT1 0] [pad MT1 26]] {route m3 0.4 [list $x [pady MT1 n] $x [pady MT3 n]]}
 
 # pmos loads, ABBA with dummies: la on fingers 0, 1, 6 and 7, lb on 2 to 5
@@ -418,78 +422,156 @@ set sense {w 20 l 2}
 row pfet_01v8 77.0 110.0 0 $sense {sense_d1 1 sense 4 sense_d2 1}
 ring p 76.3 98.8 [expr {77.0 + 15.69 + 0.7}] 121.2
 
-# bias diodes of the cascodes
-device MNC nfet_01v8 4.0 60.0 w 1.6 l 1 nf 1
-device MN3 nfet_01v8 9.0 60.0 w 5 l 2 nf 1
-device MNP nfet_01v8 15.0 60.0 w 5 l 2 nf 1
-
 # tail gate filter capacitors
-device MCT1 pfet_01v8 87.0 153.0 w 20 l 20 nf 1
-device MCT2 pfet_01v8 87.0 176.0 w 20 l 20 nf 1
+device MCT1 pfet_01v8 86.35 153.0 w 20 l 20 nf 1
+device MCT2 pfet_01v8 86.35 175.19 w 20 l 20 nf 1
 
-# preamplifier bias mirror
-device MB pfet_01v8 1.0 129.99 w 15 l 2 nf 2
+# preamplifier bias mirror and the cascode bias diodes, down the left edge
+device MB pfet_01v8 1.0 129.99 w 15 l 2 nf 2 viagt 100
 device MP1 pfet_01v8 1.0 112.8 w 15 l 2 nf 2
 device MP2 pfet_01v8 7.25 129.99 w 15 l 2 nf 1
 device MP3 pfet_01v8 7.25 116.55 w 7.5 l 2 nf 1
 device MPC pfet_01v8 7.25 109.86 w 1.5 l 3 nf 1
+device MN3 nfet_01v8 7.0 72.0 w 5 l 2 nf 1
+device MNP nfet_01v8 12.0 72.0 w 5 l 2 nf 1
+device MNC nfet_01v8 70.0 84.0 w 1.6 l 1 nf 1
 
-# mirror gate filter, two stacks of L 20 um units
+# ib: MB diode up to the mirror gate filter
+strap MB {0 2} 133.99
+set bar [gatebar MB n 0 1]
+via via1 [pad MB 0] $bar
+route m2 0.4 [list [pad MB 0] $bar [pad MB 0] 133.99]
+set x_ib [pad MB 0]
+via via2 $x_ib 133.99
+
+# tail_g to the mirror outputs: one bar over the top pads of MP1 and MP3, MP2 from its bottom pad
+set bar [gatebar MP1 n 0 1]
+rect m1 [pad MP1 0] [expr {$bar - 0.115}] 13.1 [expr {$bar + 0.115}]
+route m1 0.3 [list [pad MP2 0] [pady MP2 s] [pad MP2 0] $bar]
+stack 13.1 $bar 1 3
+route m3 0.4 [list 13.1 $bar 13.1 139.0 [pad MT1 0] 139.0 [pad MT1 0] [pady MT1 n]]
+
+# mirror outputs: vbn, vbnc, vbp_n
+strap MP1 {0 2} 108.8
+via via2 $x_ib 108.8
+route m3 0.4 [list $x_ib 108.8 $x_ib 60.0]
+via via2 $x_ib 60.0
+route m2 0.4 [list $x_ib 60.0 $x_vbn 60.0]
+strap MP2 0 126.99
+route m2 0.4 [list [col MP2 0] 126.99 8.6 126.99]
+via via2 8.6 126.99
+route m3 0.4 [list 8.6 126.99 8.6 88.0]
+via via2 8.6 88.0
+strap MP3 0 115.05
+route m2 0.4 [list [col MP3 0] 115.05 11.0 115.05]
+via via2 11.0 115.05
+route m3 0.4 [list 11.0 115.05 11.0 [pady MN3 n]]
+
+# vbpc: MPC diode, MNP and the load cascode gates
+via via1 [col MPC 0] 109.4
+route m2 0.4 [list [col MPC 0] 109.4 12.0 109.4]
+rect m1 [expr {[col MPC 0] - 0.115}] 110.5 [expr {[col MPC 0] + 0.4}] [expr {[pady MPC n] + 0.115}]
+via via2 12.0 109.4
+set bar [pady MLCA n]
+via via1 [pad MLCA 0] $bar
+route m2 0.4 [list [pad MLCA 0] $bar [pad MLCA 0] 119.6 12.0 119.6]
+via via2 12.0 119.6
+route m3 0.4 [list 12.0 119.6 12.0 72.0]
+strap MNP 0 72.0
+route m2 0.4 [list [col MNP 0] 72.0 12.0 72.0]
+via via2 12.0 72.0
+
+# vbp_n: MN3 diode and the MNP gate
+set bar [gatebar MN3 n 0 0]
+gatebar MNP n 0 0
+rect m1 [pad MN3 0] [expr {$bar - 0.115}] [pad MNP 0] [expr {$bar + 0.115}]
+rect m1 [expr {[col MN3 0] - 0.115}] [expr {$bar - 0.4}] [pad MN3 0] [expr {$bar + 0.115}]
+stack 11.0 $bar 1 3
+
+# vbnc: MNC diode at the east end of the cascode gate line, its source to the RC string
+route m2 0.4 [list [pad MCB 2] 88.0 [col MNC 0] 88.0]
+set bar [gatebar MNC n 0 0]
+rect m1 [expr {[col MNC 0] - 0.115}] [expr {$bar - 0.4}] [pad MNC 0] [expr {$bar + 0.115}]
+via via1 [col MNC 0] 88.0
+route m1 0.3 [list [col MNC 0] $bar [col MNC 0] 88.0]
+strap MNC 1 84.0
+route m2 0.4 [list [col MNC 1] 84.0 73.5 84.0]
+via via2 73.5 84.0
+route m3 0.4 [list 73.5 84.0 73.5 53.0]
+via via2 73.5 53.0
+route m2 0.4 [list 73.5 53.0 [unit 23] 53.0 [unit 23] [expr {$res_top - 0.35}]]
+via via1 [unit 23] [expr {$res_top - 0.35}]
+
+# mirror gate filter, two stacks of L 20 um units, gates on vdd
 device MRT12 nfet_01v8 1.0 196.0 w 1 l 20 nf 2
 device MRT34 nfet_01v8 44.0 196.0 w 1 l 20 nf 2
+route m3 0.4 [list $x_ib 133.99 $x_ib 196.0]
+via via2 $x_ib 196.0
+strap MRT12 0 196.0
+route m2 0.4 [list [col MRT12 0] 196.0 $x_ib 196.0]
+strap MRT12 2 196.0
+strap MRT34 0 196.0
+route m2 0.4 [list [col MRT12 2] 196.0 [col MRT34 0] 196.0]
+strap MRT34 2 196.0
+route m2 0.4 [list [col MRT34 2] 196.0 [pad MT1 26] 196.0]
+via via2 [pad MT1 26] 196.0
+route m3 0.4 [list [pad MT1 26] [pady MT3 n] [pad MT1 26] 196.0]
 
 foreach {net layer x y} [list pre_out m3 $x_pre 100.0 xpre_ob m3 $x_ob 90.0 xpre_tail m3 52.0 135.0 \
-        xpre_vbnc m2 40.0 88.0 xpre_la m2 24.0 113.0 xpre_lb m2 24.0 107.0 in m2 64.0 $y_in \
+        xpre_vbnc m2 40.0 88.0 xpre_vbp_n m3 11.0 90.0 xpre_vbpc m3 12.0 90.0 ib_pre m3 2.98 150.0 xpre_tail_g m3 13.1 130.0 xpre_nc_s m3 73.5 70.0 xpre_la m2 24.0 113.0 xpre_lb m2 24.0 107.0 in m2 64.0 $y_in \
         xpre_vin_f m2 64.0 $y_vin_f xpre_fa m3 47.0 90.0 xpre_fb m3 62.0 90.0] {
     tag $net $layer $x $y
 }
 
 # vin_ref filter capacitors, on an nwell of their own tied to vss
 device MF1 pfet_01v8 111.0 66.0 w 20 l 20 nf 1
-device MF2 pfet_01v8 133.0 66.0 w 20 l 20 nf 1
-device MF3 pfet_01v8 111.0 88.2 w 20 l 20 nf 1
-device MF4 pfet_01v8 133.0 88.2 w 20 l 20 nf 1
+device MF2 pfet_01v8 132.96 66.0 w 20 l 20 nf 1
+device MF3 pfet_01v8 111.0 88.19 w 20 l 20 nf 1
+device MF4 pfet_01v8 132.96 88.19 w 20 l 20 nf 1
 device MCP nfet_01v8 156.0 66.0 w 20 l 20 nf 1
 device MCL nfet_01v8 156.0 88.2 w 20 l 20 nf 1
 device MCR nfet_01v8 160.0 40.0 w 10 l 10 nf 1
 device MRP nfet_01v8 175.0 27.0 w 50 l 0.5 nf 1
 
-# vin_ref copy, replica and return mirror
-device MPG pfet_01v8 111.0 104.0 w 1 l 20 nf 2
-device MQT1 pfet_01v8 111.0 108.0 w 1 l 20 nf 2
-device MQT2 pfet_01v8 111.0 112.0 w 1 l 20 nf 2
-device MPH1 pfet_01v8 111.0 116.0 w 1 l 20 nf 2
-device MPH2 pfet_01v8 111.0 120.0 w 1 l 20 nf 2
-device MQA pfet_01v8 155.0 110.0 w 10 l 2 nf 1
-device MQB pfet_01v8 160.0 110.0 w 10 l 2 nf 1
-device MNH nfet_01v8 111.0 127.0 w 1 l 20 nf 2
-device MNT nfet_01v8 111.0 131.0 w 1 l 20 nf 2
-device MPR nfet_01v8 111.0 135.0 w 1 l 20 nf 2
-device MSW nfet_01v8 155.0 130.0 w 1 l 0.5 nf 1
-
-# resistance circuit: MD, M1 and M9, then the cascodes
+# resistance circuit: M1 and M9 on either side of MD
 set unit {w 10 l 10}
-row nfet_01v8 112.0 146.0 0.36 $unit {unit_d1 1 M1 1 MD 1 M9 1 unit_d2 1}
-device MDC nfet_01v8 112.0 160.0 w 10 l 10 nf 1
-device M2 nfet_01v8 125.0 160.0 w 10 l 10 nf 1
-device M7 nfet_01v8 138.0 160.0 w 1 l 1 nf 1
-device M8 nfet_01v8 142.0 160.0 w 1 l 2 nf 1
-device MAS nfet_01v8 170.0 150.0 w 20 l 1 nf 1
-device MAK nfet_01v8 147.0 160.0 w 2 l 2 nf 1
-device MAN nfet_01v8 152.0 160.0 w 1 l 1 nf 1
-device MN12 nfet_01v8 112.0 168.0 w 1 l 20 nf 2
-device MSU nfet_01v8 155.0 168.0 w 1 l 20 nf 1
+set xend [row nfet_01v8 112.7 108.5 0.36 $unit {unit_d1 1 M1 1 MD 1 M9 1 unit_d2 1}]
+ring n 112.0 102.36 [expr {$xend + 0.7}] 114.64 viagl 100 viagr 100
 
-# resistance circuit pmos: M4A, M3 and M4B, the cascode bias legs and the aid
-row pfet_01v8 112.0 180.0 0 $unit {unit_d3 1 M4A 1 M3 1 M4B 1 unit_d4 1}
-row pfet_01v8 112.0 193.0 0 $unit {MLA 1 MLB 1 MLC 1}
-device MCG pfet_01v8 150.0 195.0 w 20 l 20 nf 1
-device MAD pfet_01v8 90.0 100.0 w 1 l 2 nf 1
-device MAP pfet_01v8 95.0 100.0 w 4 l 2 nf 1
-device MAL pfet_01v8 100.0 100.0 w 4 l 4 nf 1
+# cascodes, cascode bias legs, start-up and the vin_ref filter switches
+device MDC nfet_01v8 112.0 122.0 w 10 l 10 nf 1
+device M2 nfet_01v8 124.46 122.0 w 10 l 10 nf 1
+foreach name {MN12 MNH MNT MPR} y {117.1 120.3 123.5 126.7} {
+    device $name nfet_01v8 136.5 $y w 1 l 20 nf 2
+}
+device MSU nfet_01v8 136.5 129.9 w 1 l 20 nf 1
+device MSW nfet_01v8 159.0 129.9 w 1 l 0.5 nf 1
+
+# M4A, M3 and M4B, then the cascode bias legs, in one well
+set xend [row pfet_01v8 112.7 140.0 0 $unit {unit_d3 1 M4A 1 M3 1 M4B 1 unit_d4 1}]
+row pfet_01v8 112.7 152.5 0 $unit {MLA 1 MLB 1 MLC 1}
+ring p 112.0 133.8 [expr {$xend + 0.7}] 159.2 viagl 100 viagr 100
+device MQA pfet_01v8 168.365 140.0 w 10 l 2 nf 1
+device MQB pfet_01v8 172.325 140.0 w 10 l 2 nf 1
+
+# vgp filter and the vin_ref copy, replica and return mirrors
+device MCG pfet_01v8 112.0 170.56 w 20 l 20 nf 1
+foreach name {MPG MQT1 MQT2 MPH1 MPH2} y {161.06 164.25 167.44 170.63 173.82} {
+    device $name pfet_01v8 133.96 $y w 1 l 20 nf 2
+}
+
+# settling aid and the leakage-loop output devices beside m5 and m6
+device M7 nfet_01v8 80.0 90.0 w 1 l 1 nf 1
+device M8 nfet_01v8 84.0 90.0 w 1 l 2 nf 1
+device MAS nfet_01v8 96.0 80.0 w 20 l 1 nf 1
+device MAK nfet_01v8 100.0 75.0 w 2 l 2 nf 1
+device MAN nfet_01v8 100.0 70.0 w 1 l 1 nf 1
+device MAD pfet_01v8 93.655 100.7 w 1 l 2 nf 1
+device MAP pfet_01v8 93.655 105.39 w 4 l 2 nf 1
+device MAL pfet_01v8 93.655 111.58 w 4 l 4 nf 1
 
 # feedback, compensation and leakage-loop capacitors
-device CF cap_mim_m3_1 70.0 112.0 w 10 l 10
+device CF cap_mim_m3_1 79.0 109.0 w 10 l 10
 
 # cp: five units, bottom plates merged on metal3, top plates joined on metal4 through the
 # row gaps, which are wide enough to pass the bottom-plate contacts on metal4
