@@ -420,11 +420,11 @@ route m4 0.8 [list $x_pre 85.2 30.0 85.2]
 # m5 and m6, ABBA with dummies
 set sense {w 20 l 2}
 row pfet_01v8 77.0 110.0 0 $sense {sense_d1 1 sense 4 sense_d2 1}
-ring p 76.3 98.8 [expr {77.0 + 15.69 + 0.7}] 121.2
+ring p 76.3 98.8 [expr {77.0 + 15.69 + 0.7}] 121.2 viagl 100 viagr 100
 
 # tail gate filter capacitors
-device MCT1 pfet_01v8 86.35 153.0 w 20 l 20 nf 1
-device MCT2 pfet_01v8 86.35 175.19 w 20 l 20 nf 1
+device MCT1 pfet_01v8 86.35 153.0 w 20 l 20 nf 1 viagl 100 viagr 100
+device MCT2 pfet_01v8 86.35 175.19 w 20 l 20 nf 1 viagl 100 viagr 100
 
 # preamplifier bias mirror and the cascode bias diodes, down the left edge
 device MB pfet_01v8 1.0 129.99 w 15 l 2 nf 2 viagt 100
@@ -524,14 +524,13 @@ foreach {net layer x y} [list pre_out m3 $x_pre 100.0 xpre_ob m3 $x_ob 90.0 xpre
 }
 
 # vin_ref filter capacitors, on an nwell of their own tied to vss
-device MF1 pfet_01v8 111.0 66.0 w 20 l 20 nf 1
-device MF2 pfet_01v8 132.96 66.0 w 20 l 20 nf 1
-device MF3 pfet_01v8 111.0 88.19 w 20 l 20 nf 1
-device MF4 pfet_01v8 132.96 88.19 w 20 l 20 nf 1
-device MCP nfet_01v8 156.0 66.0 w 20 l 20 nf 1
-device MCL nfet_01v8 156.0 88.2 w 20 l 20 nf 1
-device MCR nfet_01v8 160.0 40.0 w 10 l 10 nf 1
-device MRP nfet_01v8 175.0 27.0 w 50 l 0.5 nf 1
+device MF1 pfet_01v8 111.0 66.0 w 20 l 20 nf 1 viagl 100 viagr 100
+device MF2 pfet_01v8 132.96 66.0 w 20 l 20 nf 1 viagl 100 viagr 100
+device MF3 pfet_01v8 111.0 88.19 w 20 l 20 nf 1 viagl 100 viagr 100
+device MF4 pfet_01v8 132.96 88.19 w 20 l 20 nf 1 viagl 100 viagr 100
+device MCP nfet_01v8 156.0 66.0 w 20 l 20 nf 1 viagl 100 viagr 100
+device MCL nfet_01v8 156.0 88.2 w 20 l 20 nf 1 viagl 100 viagr 100
+device MRP nfet_01v8 176.8 27.0 w 50 l 0.5 nf 1
 
 # resistance circuit: M1 and M9 on either side of MD
 set unit {w 10 l 10}
@@ -542,8 +541,9 @@ ring n 112.0 102.36 [expr {$xend + 0.7}] 114.64 viagl 100 viagr 100
 device MDC nfet_01v8 112.0 122.0 w 10 l 10 nf 1
 device M2 nfet_01v8 124.46 122.0 w 10 l 10 nf 1
 foreach name {MN12 MNH MNT MPR} y {117.1 120.3 123.5 126.7} {
-    device $name nfet_01v8 136.5 $y w 1 l 20 nf 2
+    device $name nfet_01v8 136.5 $y w 1 l 20 nf 2 viagl 100 viagr 100
 }
+device MCR nfet_01v8 168.3 108.5 w 10 l 10 nf 1 viagl 100 viagr 100
 device MSU nfet_01v8 136.5 129.9 w 1 l 20 nf 1
 device MSW nfet_01v8 159.0 129.9 w 1 l 0.5 nf 1
 
@@ -555,23 +555,23 @@ device MQA pfet_01v8 168.365 140.0 w 10 l 2 nf 1
 device MQB pfet_01v8 172.325 140.0 w 10 l 2 nf 1
 
 # vgp filter and the vin_ref copy, replica and return mirrors
-device MCG pfet_01v8 112.0 170.56 w 20 l 20 nf 1
+device MCG pfet_01v8 112.0 170.56 w 20 l 20 nf 1 viagl 100 viagr 100
 foreach name {MPG MQT1 MQT2 MPH1 MPH2} y {161.06 164.25 167.44 170.63 173.82} {
-    device $name pfet_01v8 133.96 $y w 1 l 20 nf 2
+    device $name pfet_01v8 133.96 $y w 1 l 20 nf 2 viagl 100 viagr 100
 }
 
 # settling aid and the leakage-loop output devices beside m5 and m6
-device M7 nfet_01v8 80.0 90.0 w 1 l 1 nf 1
-device M8 nfet_01v8 84.0 90.0 w 1 l 2 nf 1
-device MAS nfet_01v8 96.0 80.0 w 20 l 1 nf 1
-device MAK nfet_01v8 100.0 75.0 w 2 l 2 nf 1
-device MAN nfet_01v8 100.0 70.0 w 1 l 1 nf 1
-device MAD pfet_01v8 93.655 100.7 w 1 l 2 nf 1
-device MAP pfet_01v8 93.655 105.39 w 4 l 2 nf 1
-device MAL pfet_01v8 93.655 111.58 w 4 l 4 nf 1
+device M7 nfet_01v8 78.0 126.0 w 1 l 1 nf 1
+device M8 nfet_01v8 82.0 126.0 w 1 l 2 nf 1 viagr 100
+device MAS nfet_01v8 94.5 110.0 w 20 l 1 nf 1
+device MAK nfet_01v8 102.0 95.0 w 2 l 2 nf 1 viagl 100
+device MAN nfet_01v8 106.5 95.0 w 1 l 1 nf 1
+device MAD pfet_01v8 101.5 101.6 w 1 l 2 nf 1
+device MAP pfet_01v8 101.5 106.29 w 4 l 2 nf 1
+device MAL pfet_01v8 101.5 112.48 w 4 l 4 nf 1
 
 # feedback, compensation and leakage-loop capacitors
-device CF cap_mim_m3_1 79.0 109.0 w 10 l 10
+device CF cap_mim_m3_1 79.0 106.0 w 10 l 10
 
 # cp: five units, bottom plates merged on metal3, top plates joined on metal4 through the
 # row gaps, which are wide enough to pass the bottom-plate contacts on metal4
@@ -587,6 +587,340 @@ foreach {a b} {CP1 CP3 CP3 CP5 CP2 CP4} {
 foreach {a b} {CP1 CP2 CP3 CP4} {
     set y [expr {[param $a y2] + 0.8}]
     route m4 1.0 [list [expr {[param $a cx] - 2}] $y [expr {[param $b cx] - 2}] $y]
+}
+
+# m5 and m6: ncp on the outer drains, ncs on the sources, M6 drain on in
+foreach name {sense_d1 sense_d2} x {76.3 93.39} k {0 1} {
+    tie $name
+    route m1 0.3 [list $x [param $name cy] [col $name $k] [param $name cy]]
+}
+strap sense {0 4} 104.0
+strap sense {1 3} 110.0
+via via1 [col sense 2] $y_in
+route m2 0.4 [list 77.0 $y_in [col sense 2] $y_in]
+set bar [gatebar sense n 1 2]
+via via1 [pad sense 2] $bar
+route m2 0.4 [list [pad sense 2] $bar [pad sense 2] 121.0 [pad MAS 0] 121.0 [pad MAS 0] [pady MAS n]]
+via via1 [pad MAS 0] [pady MAS n]
+foreach k {0 3} {via via1 [pad sense $k] [pady sense s]}
+route m2 0.4 [list 76.0 [pady sense s] [pad sense 3] [pady sense s]]
+
+# pre_out: up from the nmos cascode to the m5 gates, the bottom plate of cf and the aid
+route m2 0.4 [list [col MCA 3] 76.0 76.0 76.0]
+via via2 76.0 76.0
+route m3 0.4 [list 76.0 76.0 76.0 101.3]
+via via2 76.0 [pady sense s]
+via via2 76.0 101.3
+route m2 0.4 [list 76.0 101.3 [col MAS 0] 101.3]
+via via1 [col MAS 0] 101.3
+# the bottom plate is reached beside the capacitor area, where via2 may sit
+via via2 89.9 101.3
+
+# in: top plate of cf and M7
+stack 83.5 $y_in 2 4
+route m4 0.6 [list 83.5 $y_in 83.5 110.0]
+via via2 76.0 $y_in
+route m3 0.4 [list 76.0 $y_in 76.0 [param M7 cy]]
+via via2 76.0 [param M7 cy]
+route m2 0.4 [list 76.0 [param M7 cy] [col M7 0] [param M7 cy]]
+via via1 [col M7 0] [param M7 cy]
+
+# M7 and M8
+rect m1 [expr {[col M7 1] - 0.115}] [expr {[param M7 cy] - 0.15}] [expr {[col M8 0] + 0.115}] [expr {[param M7 cy] + 0.15}]
+route m1 0.3 [list [col M8 1] [param M8 cy] [expr {[param M8 x2] - 0.265}] [param M8 cy]]
+stack [pad M8 0] [pady M8 n] 1 4
+
+# ncs out to M4A and M4B
+route m2 0.4 [list [col sense 3] 110.0 98.2 110.0]
+via via2 98.2 110.0
+route m3 0.4 [list 98.2 110.0 98.2 133.0]
+via via2 98.2 133.0
+route m2 0.4 [list 98.2 133.0 140.0 133.0]
+via via2 140.0 133.0
+route m3 0.4 [list 140.0 133.0 140.0 136.5]
+via via2 140.0 136.5
+
+# ncp on metal4: m5 drains, cp, M9, M8 gate and the aid switch
+route m2 0.4 [list [col sense 4] 104.0 100.5 104.0]
+stack 100.5 104.0 2 4
+route m4 0.8 [list 100.5 104.0 [col M9 1] 104.0 [col M9 1] 110.5]
+route m4 2.0 [list 130.0 104.0 130.0 97.0]
+route m4 0.8 [list 100.5 104.0 100.5 [pady M8 n] [pad M8 0] [pady M8 n]]
+stack [col MAN 1] [param MAN cy] 1 4
+route m4 0.8 [list [col MAN 1] [param MAN cy] [col MAN 1] 104.0]
+
+# settling aid: MAS senses pre_out against vbl, MAD and MAP mirror it into MAK, MAN opens
+via via1 [col MAS 1] 101.6
+route m2 0.4 [list [col MAS 1] 101.6 [col MAD 0] 101.6]
+via via1 [col MAD 0] 101.6
+rect m1 [expr {[col MAD 0] - 0.115}] [expr {[pady MAD n] - 0.4}] [pad MAD 0] [expr {[pady MAD n] + 0.115}]
+route m1 0.3 [list [pad MAD 0] [pady MAD n] [pad MAD 0] [pady MAP s]]
+strap MAP 1 [param MAP cy]
+route m2 0.4 [list [col MAP 1] [param MAP cy] 106.0 [param MAP cy]]
+via via2 106.0 [param MAP cy]
+route m3 0.4 [list 106.0 [param MAP cy] 106.0 96.5]
+via via2 106.0 96.5
+route m2 0.4 [list [col MAK 1] 96.5 [pad MAN 0] 96.5]
+route m2 0.4 [list [col MAK 1] 96.5 [col MAK 1] [param MAK cy]]
+via via1 [col MAK 1] [param MAK cy]
+route m2 0.4 [list [pad MAN 0] 96.5 [pad MAN 0] [pady MAN n]]
+via via1 [pad MAN 0] [pady MAN n]
+route m1 0.3 [list [col MAK 0] [param MAK cy] [expr {[param MAK x1] + 0.265}] [param MAK cy]]
+stack [col MAN 0] [param MAN cy] 1 3
+route m3 0.4 [list [col MAN 0] [param MAN cy] 107.0 [param MAN cy] 107.0 [param MAL cy]]
+stack 107.0 [param MAL cy] 1 3
+route m1 0.3 [list [col MAL 1] [param MAL cy] 107.0 [param MAL cy]]
+
+# iref to the mirror gates, MDC, MCL, MSU and MAK
+set bar [pady M1 n]
+rect m1 [expr {[pad M1 0] - 4.98}] [expr {$bar - 0.115}] [expr {[pad M9 0] + 4.98}] [expr {$bar + 0.115}]
+via via1 124.93 $bar
+route m2 0.4 [list 124.93 $bar 110.6 $bar]
+route m2 0.4 [list [col MDC 0] $bar [col MDC 0] 120.0]
+via via1 [col MDC 0] 120.0
+via via2 110.6 $bar
+route m3 0.4 [list 110.6 $bar 110.6 97.6]
+via via2 110.6 97.6
+route m2 0.4 [list 110.6 97.6 [pad MAK 0] 97.6 [pad MAK 0] [pady MAK n]]
+via via1 [pad MAK 0] [pady MAK n]
+via via1 155.3 $bar
+route m2 0.4 [list 155.3 $bar 158.5 $bar]
+via via2 158.5 $bar
+route m3 0.4 [list 158.5 [pady MCL n] 158.5 [pady MSU n]]
+stack 158.5 [pady MCL n] 1 3
+via via1 157.0 [pady MSU n]
+route m2 0.4 [list 157.0 [pady MSU n] 158.5 [pady MSU n]]
+via via2 158.5 [pady MSU n]
+
+# MD, M1 and M9: sources to the ring, n1 up to M2, nd across to MDC, ncp up to metal4
+foreach name {unit_d1 unit_d2} x {112.0 167.74} k {0 1} {
+    tie $name
+    route m1 0.3 [list $x [param $name cy] [col $name $k] [param $name cy]]
+}
+foreach name {M1 MD M9} {via via1 [col $name 0] 105.5}
+route m2 0.4 {112.0 105.5 167.74 105.5}
+via via1 112.0 105.5
+via via1 167.74 105.5
+strap M1 1 110.5
+route m2 0.4 [list [col M1 1] 110.5 134.8 110.5]
+via via2 134.8 110.5
+route m3 0.4 [list 134.8 110.5 134.8 121.0]
+via via2 134.8 121.0
+route m2 0.4 [list 134.8 121.0 [col M2 1] 121.0]
+via via1 [col M2 1] 121.0
+strap MD 1 112.0
+route m2 0.4 [list [col MD 1] 112.0 [col MDC 1] 112.0]
+via via2 [col MDC 1] 112.0
+route m3 0.4 [list [col MDC 1] 112.0 [col MDC 1] 121.0]
+stack [col MDC 1] 121.0 1 3
+strap M9 1 110.5
+stack [col M9 1] 110.5 2 4
+
+# vcn: cascode gates, the bias legs, MN1 and MN2, the start-up and M7
+set x_vcn 137.0
+set bar [gatebar MDC n 0 0]
+rect m1 [pad MDC 0] [expr {$bar - 0.115}] [pad M2 0] [expr {$bar + 0.115}]
+via via1 135.0 $bar
+route m2 0.4 [list 135.0 $bar $x_vcn $bar]
+via via2 $x_vcn $bar
+foreach name {MN12 MSU} {
+    strap $name 0 [param $name cy]
+    route m2 0.4 [list [col $name 0] [param $name cy] $x_vcn [param $name cy]]
+    via via2 $x_vcn [param $name cy]
+}
+route m3 0.4 [list $x_vcn [param MN12 cy] $x_vcn 149.0]
+via via2 $x_vcn 149.0
+via via2 $x_vcn 134.2
+route m2 0.4 [list $x_vcn 134.2 [pad M7 0] 134.2 [pad M7 0] [pady M7 n]]
+via via1 [pad M7 0] [pady M7 n]
+
+# MN1 and MN2: vcn diode over a second unit to vss
+set bar [gatebar MN12 n 0 1]
+rect m1 [expr {[col MN12 0] - 0.115}] [expr {$bar - 0.4}] [expr {[col MN12 0] + 0.45}] [expr {$bar + 0.115}]
+route m1 0.3 [list [col MN12 2] [param MN12 cy] 178.485 [param MN12 cy]]
+
+# MNH and MNT: vg_rt diode and the return mirror, gates joined between the strips
+set bar [gatebar MNH n 0 1]
+rect m1 157.3 [expr {[param MNH cy] + 0.375}] 157.95 [expr {$bar + 0.115}]
+gatebar MNT s 0 1
+foreach x {147.5 167.6} {route m1 0.3 [list $x $bar $x [pady MNT s]]}
+foreach name {MNH MNT} {
+    route m1 0.3 [list 136.765 [param $name cy] [col $name 0] [param $name cy]]
+    route m1 0.3 [list [col $name 2] [param $name cy] 178.485 [param $name cy]]
+}
+via via1 177.0 $bar
+route m2 0.4 [list 177.0 $bar 181.5 $bar]
+via via2 181.5 $bar
+strap MNT 1 [param MNT cy]
+route m2 0.4 [list [col MNT 1] [param MNT cy] 180.5 [param MNT cy]]
+via via2 180.5 [param MNT cy]
+
+# MPR and MSW: vin_ref to vin_f through the pseudo-resistor, or through the switch while pon is high
+set bar [gatebar MPR n 0 1]
+via via1 177.0 $bar
+route m2 0.4 [list 177.0 $bar 179.5 $bar]
+via via2 179.5 $bar
+strap MPR 2 [param MPR cy]
+route m2 0.4 [list [col MPR 2] [param MPR cy] 178.2 [param MPR cy]]
+via via2 178.2 [param MPR cy]
+strap MSW 1 [param MSW cy]
+route m2 0.4 [list [col MSW 1] [param MSW cy] 178.2 [param MSW cy]]
+via via2 178.2 [param MSW cy]
+route m3 0.4 [list 178.2 [param MPR cy] 178.2 146.5]
+via via2 178.2 146.5
+route m2 0.4 [list 178.2 146.5 [pad MQA 0] 146.5 [pad MQA 0] [pady MQA n]]
+via via1 [pad MQA 0] [pady MQA n]
+via via1 [pad MSW 0] [pady MSW n]
+route m2 0.4 [list [pad MSW 0] [pady MSW n] [pad MSW 0] 132.7 163.0 132.7]
+
+# vin_f: quad gates, the filter capacitors, MPR and MSW
+route m2 0.4 [list 77.0 $y_vin_f 109.5 $y_vin_f]
+via via2 109.5 $y_vin_f
+route m3 0.4 [list 109.5 [pady MF1 n] 109.5 132.2]
+via via2 109.5 132.2
+route m2 0.4 [list 109.5 132.2 [col MSW 0] 132.2 [col MSW 0] [param MSW cy]]
+via via1 [col MSW 0] [param MSW cy]
+via via2 138.0 132.2
+route m3 0.4 [list 138.0 132.2 138.0 [param MPR cy]]
+via via2 138.0 [param MPR cy]
+route m2 0.4 [list [col MPR 0] [param MPR cy] 138.0 [param MPR cy]]
+via via1 [col MPR 0] [param MPR cy]
+foreach {a b} {MF1 MF2 MF3 MF4} {
+    set y [pady $a n]
+    via via2 109.5 $y
+    route m2 0.4 [list 109.5 $y [pad $b 0] $y]
+    via via1 [pad $a 0] $y
+    via via1 [pad $b 0] $y
+}
+
+# vin_ref filter capacitors: plates, wells and rings on vss
+foreach name {MF1 MF2 MF3 MF4 MCP MCL MCR} {
+    set x1 [expr {[param $name x1] + 0.265}]
+    set x2 [expr {[param $name x2] - 0.265}]
+    route m1 0.3 [list $x1 [param $name cy] [col $name 0] [param $name cy]]
+    route m1 0.3 [list [col $name 1] [param $name cy] $x2 [param $name cy]]
+}
+foreach x {111.265 132.695 133.225 154.655} {rect m1 [expr {$x - 0.115}] 76.7 [expr {$x + 0.115}] 77.5}
+route m2 0.4 {111.265 60.0 154.655 60.0}
+foreach x {111.265 132.695 133.225 154.655} {via via1 $x 60.0}
+via via2 144.16 60.0
+
+# vg_pr, vin_copy and vg_rt up the east edge
+set x_vg_pr 179.5
+set x_vin_copy 180.5
+set x_vg_rt 181.5
+rect m1 [expr {[col MRP 0] - 0.115}] [expr {[pady MRP n] - 0.4}] [pad MRP 0] [expr {[pady MRP n] + 0.115}]
+via via1 [col MRP 0] 51.5
+route m2 0.4 [list [col MRP 0] 51.5 $x_vg_pr 51.5]
+via via2 $x_vg_pr 51.5
+via via1 [col MRP 1] [param MRP cy]
+route m2 0.4 [list [col MRP 1] [param MRP cy] $x_vin_copy [param MRP cy]]
+via via2 $x_vin_copy [param MRP cy]
+via via1 176.5 [pady MCP n]
+route m2 0.4 [list 176.5 [pady MCP n] $x_vg_pr [pady MCP n]]
+via via2 $x_vg_pr [pady MCP n]
+via via1 179.0 [pady MCR n]
+route m2 0.4 [list 179.0 [pady MCR n] $x_vg_rt [pady MCR n]]
+via via2 $x_vg_rt [pady MCR n]
+route m3 0.4 [list $x_vg_pr 51.5 $x_vg_pr [param MPG cy]]
+route m3 0.4 [list $x_vin_copy [param MRP cy] $x_vin_copy 138.0]
+route m3 0.4 [list $x_vg_rt [pady MCR n] $x_vg_rt [param MPH2 cy]]
+
+# vin_ref copy: MQA and MQB share cp_s, MQB is the vin_copy diode
+strap MQA 1 141.0
+strap MQB 0 141.0
+route m2 0.4 [list [col MQB 0] 141.0 174.3 141.0]
+via via2 174.3 141.0
+rect m1 175.1 144.9 175.565 [expr {[pady MQB n] + 0.115}]
+via via1 [col MQB 1] 138.0
+route m2 0.4 [list [col MQB 1] 138.0 $x_vin_copy 138.0]
+via via2 $x_vin_copy 138.0
+
+# replica and copy strips: vdd ends to the rings, inner nodes joined across the strips
+foreach name {MPG MQT1 MPH1} {
+    route m1 0.3 [list 134.225 [param $name cy] [col $name 0] [param $name cy]]
+}
+foreach name {MQT1 MPH1} {
+    route m1 0.3 [list [col $name 2] [param $name cy] 175.945 [param $name cy]]
+}
+foreach {a b} {MQT1 MQT2 MPH1 MPH2} {
+    via via1 [col $a 1] [param $a cy]
+    via via1 [col $b 1] [param $b cy]
+    route m2 0.4 [list [col $a 1] [param $a cy] [col $b 1] [param $b cy]]
+}
+strap MQT2 {0 2} [param MQT2 cy]
+via via2 174.3 [param MQT2 cy]
+route m3 0.4 [list 174.3 141.0 174.3 [param MQT2 cy]]
+strap MPH2 {0 2} [param MPH2 cy]
+route m2 0.4 [list [col MPH2 2] [param MPH2 cy] $x_vg_rt [param MPH2 cy]]
+via via2 $x_vg_rt [param MPH2 cy]
+strap MPG 2 [param MPG cy]
+route m2 0.4 [list [col MPG 2] [param MPG cy] $x_vg_pr [param MPG cy]]
+via via2 $x_vg_pr [param MPG cy]
+
+# tail_g to the filter capacitors and the strips
+route m3 0.4 [list [pad MT1 26] [pady MCT1 s] [pad MT1 26] [pady MT1 n]]
+via via2 [pad MT1 26] [pady MCT1 s]
+route m2 0.4 [list [pad MT1 26] [pady MCT1 s] 88.0 [pady MCT1 s]]
+via via1 88.0 [pady MCT1 s]
+route m1 0.3 [list [param MCT1 cx] [pady MCT1 n] [param MCT1 cx] [pady MCT2 s]]
+via via1 107.0 [pady MCT2 n]
+route m2 0.4 [list 107.0 [pady MCT2 n] 145.0 [pady MCT2 n]]
+via via2 145.0 [pady MCT2 n]
+route m3 0.4 [list 145.0 [pady MPG n] 145.0 [pady MCT2 n]]
+foreach name {MPG MQT1 MQT2 MPH1 MPH2} {
+    set bar [gatebar $name n 0 1]
+    stack 145.0 $bar 1 3
+}
+
+# M3, M4A, M4B and the bias legs: vdd to the ring, gates on one metal1 block
+foreach name {unit_d3 unit_d4} x {112.0 168.1} k {0 1} {
+    tie $name
+    route m1 0.3 [list $x [param $name cy] [col $name $k] [param $name cy]]
+}
+strap M4A 1 136.5
+strap M4B 0 136.5
+route m2 0.4 [list [col M4A 1] 136.5 [col M4B 0] 136.5]
+strap M3 0 139.0
+foreach {name k} {M4A 0 M3 1 M4B 1} {via via1 [col $name $k] 142.5}
+route m2 0.4 {112.0 142.5 168.1 142.5}
+strap MLA 1 149.0
+strap MLB 0 149.0
+strap MLC 1 149.0
+foreach {name k} {MLA 0 MLB 1 MLC 0} {via via1 [col $name $k] 155.5}
+route m2 0.4 {112.0 155.5 168.1 155.5}
+foreach x {112.0 168.1} {foreach y {142.5 155.5} {via via1 $x $y}}
+gatebar M4A n 0 0
+rect m1 [expr {[pad M4A 0] - 4.98}] [expr {[pady M4A n] - 0.115}] [expr {[pad M4B 0] + 4.98}] [expr {[pady M4A n] + 0.115}]
+rect m1 [expr {[pad MLA 0] - 4.98}] [expr {[pady MLA s] - 0.115}] [expr {[pad MLC 0] + 4.98}] [expr {[pady MLA s] + 0.115}]
+rect m1 [expr {[pad M4A 0] - 4.98}] [expr {[pady M4A n] - 0.115}] [expr {[pad MLC 0] + 4.98}] [expr {[pady MLA s] + 0.115}]
+rect m1 [expr {[col M3 0] - 0.115}] 144.9 [expr {[col M3 0] + 0.6}] [expr {[pady M3 n] + 0.115}]
+
+# vgp: M2 drain, the block, MCG, MAL and the port
+set y_vgp [pady M4A n]
+strap M2 0 124.0
+route m2 0.4 [list [col M2 0] 124.0 126.0 124.0]
+via via2 126.0 124.0
+route m3 0.4 [list 126.0 124.0 126.0 146.2]
+stack 126.0 146.2 1 3
+stack 130.0 146.2 1 3
+route m3 0.4 [list 130.0 146.2 130.0 [pady MCG s]]
+stack 130.0 [pady MCG s] 1 3
+route m2 0.4 [list [col M2 0] 124.0 105.0 124.0 105.0 [pady MAL n]]
+via via1 105.0 [pady MAL n]
+foreach name {MCG MCT1 MCT2} {
+    set x1 [expr {[param $name x1] + 0.265}]
+    set x2 [expr {[param $name x2] - 0.265}]
+    route m1 0.3 [list $x1 [param $name cy] [col $name 0] [param $name cy]]
+    route m1 0.3 [list [col $name 1] [param $name cy] $x2 [param $name cy]]
+}
+
+foreach {net layer x y} [list iref m3 158.5 100.5 vbl m2 90.0 121.0 vin_ref m3 178.2 140.0 pon m2 162.0 132.7 \
+        vgp m3 126.0 130.0 xrc_ncp m4 120.0 104.0 xrc_ncs m3 98.2 120.0 xrc_vcn m3 $x_vcn 145.0 \
+        xrc_nd m3 [col MDC 1] 116.0 xrc_n1 m3 134.8 116.0 xpre_vg_pr m3 $x_vg_pr 100.0 \
+        xpre_vin_copy m3 $x_vin_copy 100.0 xpre_vg_rt m3 $x_vg_rt 130.0 xpre_cp_s m3 174.3 150.0 \
+        xrc_na m2 99.0 101.6 xrc_ng m3 106.0 100.0 xrc_nl m3 107.0 105.0 xrc_n8 m1 81.5 126.0] {
+    tag $net $layer $x $y
 }
 
 gds write build/layout/core.gds
