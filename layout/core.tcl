@@ -342,8 +342,8 @@ foreach name {quad_n quad_s} fa_cols [list [odds 19] [lrange [odds 39] 10 end]] 
         gatebar $name $side 20 39
     }
 }
-route m3 0.4 [list 47.0 64.0 47.0 126.5]
-route m3 0.4 [list 62.0 64.0 62.0 121.5]
+route m3 0.4 [list 47.0 $sink_ring_y2 47.0 126.5]
+route m3 0.4 [list 62.0 $sink_ring_y2 62.0 121.5]
 
 # quad gates: in and vin_f between the rows, reached by metal1 stubs from the facing bars
 set y_in 115.2
@@ -358,7 +358,7 @@ route m2 0.4 [list [pad quad_s 15] $y_vin_f 77.0 $y_vin_f]
 
 # tail source, three rows of 27 units
 foreach name {MT1 MT2 MT3} y {148.0 165.19 182.38} {
-    device $name pfet_01v8 22.85 $y w 15 l 2 nf 27
+    device $name pfet_01v8 22.85 $y w 15 l 2 nf 27 viagl 100
     strap $name [evens 27] [expr {$y + 4}]
     strap $name [odds 27] [expr {$y - 4}]
     foreach x $x_tail {via via2 $x [expr {$y - 4}]}
@@ -376,7 +376,7 @@ foreach name {load_d1 load_d2} x {25.3 41.55} k {0 1} {
     tie $name
     route m1 0.3 [list $x [param $name cy] [col $name $k] [param $name cy]]
 }
-device MLCA pfet_01v8 14.0 110.0 w 20 l 1 nf 2
+device MLCA pfet_01v8 14.0 110.0 w 20 l 1 nf 2 viagt 100
 device MLCB pfet_01v8 18.25 110.0 w 20 l 1 nf 2
 strap load {0 2 4 6 8} 119.0
 strap load {1 7} 113.0
@@ -519,7 +519,7 @@ route m3 0.4 [list [pad MT1 26] [pady MT3 n] [pad MT1 26] 196.0]
 
 foreach {net layer x y} [list pre_out m3 $x_pre 100.0 xpre_ob m3 $x_ob 90.0 xpre_tail m3 52.0 135.0 \
         xpre_vbnc m2 40.0 88.0 xpre_vbp_n m3 11.0 90.0 xpre_vbpc m3 12.0 90.0 ib_pre m3 2.98 150.0 xpre_tail_g m3 13.1 130.0 xpre_nc_s m3 73.5 70.0 xpre_la m2 24.0 113.0 xpre_lb m2 24.0 107.0 in m2 64.0 $y_in \
-        xpre_vin_f m2 64.0 $y_vin_f xpre_fa m3 47.0 90.0 xpre_fb m3 62.0 90.0] {
+        xpre_vin_f m2 64.0 $y_vin_f] {
     tag $net $layer $x $y
 }
 
@@ -568,7 +568,7 @@ device MAK nfet_01v8 102.0 95.0 w 2 l 2 nf 1 viagl 100
 device MAN nfet_01v8 106.5 95.0 w 1 l 1 nf 1
 device MAD pfet_01v8 101.5 101.6 w 1 l 2 nf 1
 device MAP pfet_01v8 101.5 106.29 w 4 l 2 nf 1
-device MAL pfet_01v8 101.5 112.48 w 4 l 4 nf 1
+device MAL pfet_01v8 101.5 112.48 w 4 l 4 nf 1 viagt 100
 
 # feedback, compensation and leakage-loop capacitors
 device CF cap_mim_m3_1 79.0 106.0 w 10 l 10
@@ -770,8 +770,8 @@ route m3 0.4 [list 178.2 [param MPR cy] 178.2 146.5]
 via via2 178.2 146.5
 route m2 0.4 [list 178.2 146.5 [pad MQA 0] 146.5 [pad MQA 0] [pady MQA n]]
 via via1 [pad MQA 0] [pady MQA n]
-via via1 [pad MSW 0] [pady MSW n]
-route m2 0.4 [list [pad MSW 0] [pady MSW n] [pad MSW 0] 132.7 163.0 132.7]
+via via1 [pad MSW 0] [pady MSW s]
+route m2 0.4 [list [pad MSW 0] [pady MSW s] [pad MSW 0] 128.5 163.0 128.5]
 
 # vin_f: quad gates, the filter capacitors, MPR and MSW
 route m2 0.4 [list 77.0 $y_vin_f 109.5 $y_vin_f]
@@ -824,12 +824,12 @@ route m2 0.4 [list 179.0 [pady MCR n] $x_vg_rt [pady MCR n]]
 via via2 $x_vg_rt [pady MCR n]
 route m3 0.4 [list $x_vg_pr 51.5 $x_vg_pr [param MPG cy]]
 route m3 0.4 [list $x_vin_copy [param MRP cy] $x_vin_copy 138.0]
-route m3 0.4 [list $x_vg_rt [pady MCR n] $x_vg_rt [param MPH2 cy]]
+route m3 0.4 [list $x_vg_rt [pady MCR n] $x_vg_rt 176.5]
 
 # vin_ref copy: MQA and MQB share cp_s, MQB is the vin_copy diode
 strap MQA 1 141.0
 strap MQB 0 141.0
-route m2 0.4 [list [col MQB 0] 141.0 174.3 141.0]
+route m2 0.4 [list [col MQA 1] 141.0 174.3 141.0]
 via via2 174.3 141.0
 rect m1 175.1 144.9 175.565 [expr {[pady MQB n] + 0.115}]
 via via1 [col MQB 1] 138.0
@@ -848,12 +848,24 @@ foreach {a b} {MQT1 MQT2 MPH1 MPH2} {
     via via1 [col $b 1] [param $b cy]
     route m2 0.4 [list [col $a 1] [param $a cy] [col $b 1] [param $b cy]]
 }
-strap MQT2 {0 2} [param MQT2 cy]
+# the outer columns of MQT2 and MPH2 are joined around the strips, clear of the links between their middles
+strap MQT2 2 [param MQT2 cy]
+route m2 0.4 [list [col MQT2 2] [param MQT2 cy] 174.3 [param MQT2 cy]]
 via via2 174.3 [param MQT2 cy]
-route m3 0.4 [list 174.3 141.0 174.3 [param MQT2 cy]]
-strap MPH2 {0 2} [param MPH2 cy]
+route m3 0.4 [list 174.3 141.0 174.3 177.3]
+strap MQT2 0 [param MQT2 cy]
+route m2 0.4 [list [col MQT2 0] [param MQT2 cy] 134.0 [param MQT2 cy]]
+via via2 134.0 [param MQT2 cy]
+route m3 0.4 [list 134.0 [param MQT2 cy] 134.0 177.3]
+via via2 134.0 177.3
+route m2 0.4 {134.0 177.3 174.3 177.3}
+via via2 174.3 177.3
+strap MPH2 2 [param MPH2 cy]
 route m2 0.4 [list [col MPH2 2] [param MPH2 cy] $x_vg_rt [param MPH2 cy]]
 via via2 $x_vg_rt [param MPH2 cy]
+strap MPH2 0 [param MPH2 cy]
+route m2 0.4 [list [col MPH2 0] [param MPH2 cy] [col MPH2 0] 176.5 $x_vg_rt 176.5]
+via via2 $x_vg_rt 176.5
 strap MPG 2 [param MPG cy]
 route m2 0.4 [list [col MPG 2] [param MPG cy] $x_vg_pr [param MPG cy]]
 via via2 $x_vg_pr [param MPG cy]
@@ -887,6 +899,7 @@ route m2 0.4 {112.0 142.5 168.1 142.5}
 strap MLA 1 149.0
 strap MLB 0 149.0
 strap MLC 1 149.0
+route m2 0.4 [list [col MLA 1] 149.0 [col MLC 1] 149.0]
 foreach {name k} {MLA 0 MLB 1 MLC 0} {via via1 [col $name $k] 155.5}
 route m2 0.4 {112.0 155.5 168.1 155.5}
 foreach x {112.0 168.1} {foreach y {142.5 155.5} {via via1 $x $y}}
@@ -906,8 +919,13 @@ stack 126.0 146.2 1 3
 stack 130.0 146.2 1 3
 route m3 0.4 [list 130.0 146.2 130.0 [pady MCG s]]
 stack 130.0 [pady MCG s] 1 3
-route m2 0.4 [list [col M2 0] 124.0 105.0 124.0 105.0 [pady MAL n]]
-via via1 105.0 [pady MAL n]
+# MAL is reached from below, clear of vin_f
+route m2 0.4 [list [col M2 0] 124.0 108.3 124.0]
+via via2 108.3 124.0
+route m3 0.4 [list 108.3 124.0 108.3 110.5]
+via via2 108.3 110.5
+route m2 0.4 [list 108.3 110.5 105.0 110.5 105.0 [pady MAL s]]
+via via1 105.0 [pady MAL s]
 foreach name {MCG MCT1 MCT2} {
     set x1 [expr {[param $name x1] + 0.265}]
     set x2 [expr {[param $name x2] - 0.265}]
@@ -915,12 +933,147 @@ foreach name {MCG MCT1 MCT2} {
     route m1 0.3 [list [col $name 1] [param $name cy] $x2 [param $name cy]]
 }
 
-foreach {net layer x y} [list iref m3 158.5 100.5 vbl m2 90.0 121.0 vin_ref m3 178.2 140.0 pon m2 162.0 132.7 \
+foreach {net layer x y} [list iref m3 158.5 100.5 vbl m2 90.0 121.0 vin_ref m3 178.2 140.0 pon m2 162.0 128.5 \
         vgp m3 126.0 130.0 xrc_ncp m4 120.0 104.0 xrc_ncs m3 98.2 120.0 xrc_vcn m3 $x_vcn 145.0 \
         xrc_nd m3 [col MDC 1] 116.0 xrc_n1 m3 134.8 116.0 xpre_vg_pr m3 $x_vg_pr 100.0 \
         xpre_vin_copy m3 $x_vin_copy 100.0 xpre_vg_rt m3 $x_vg_rt 130.0 xpre_cp_s m3 174.3 150.0 \
-        xrc_na m2 99.0 101.6 xrc_ng m3 106.0 100.0 xrc_nl m3 107.0 105.0 xrc_n8 m1 81.5 126.0] {
+        xrc_na m2 99.0 101.6 xrc_ng m3 106.0 100.0 xrc_nl m3 107.0 105.0 xrc_n8 m1 81.5 126.0 \
+        xpre_pg_m m1 [col MPG 1] [param MPG cy] xpre_qt_m m2 [col MQT1 1] 165.8 \
+        xpre_ph_m m2 [col MPH1 1] 172.2 xpre_tail_r1 m1 [col MRT12 1] [param MRT12 cy] \
+        xpre_tail_r2 m2 43.6 [param MRT12 cy] xpre_tail_r3 m1 [col MRT34 1] [param MRT34 cy] \
+        xrc_nlv m1 [col MN12 1] [param MN12 cy] xpre_vin_p1 m1 [col MPR 1] [param MPR cy]] {
     tag $net $layer $x $y
 }
+
+# supplies: vdd rail on metal4 along the top with spines down each pmos well, vss rail
+# on metal4 along the bottom fed from the sink ring, the cp bottom plates and cc
+set y_vdd 201.5
+set y_vss -1.5
+route m4 2.0 [list 0.5 $y_vdd 182.5 $y_vdd]
+route m4 2.0 [list 0.5 $y_vss 182.5 $y_vss]
+tag vdd m4 1.5 $y_vdd
+tag vss m4 1.5 $y_vss
+
+# bias mirror sources and well
+foreach {name k y} {MB 1 125.99 MP1 1 116.8 MP2 1 132.99 MP3 1 118.05 MPC 1 110.35} {
+    via via1 [col $name $k] $y
+    route m2 0.4 [list [col $name $k] $y 5.3 $y]
+    stack 5.3 $y 2 4
+}
+stack 5.3 [expr {[param MB y2] - 0.265}] 1 4
+route m4 1.0 [list 5.3 110.35 5.3 $y_vdd]
+
+# load cascode well
+stack 16.0 [expr {[param MLCA y2] - 0.265}] 1 4
+route m4 0.6 [list 5.3 [expr {[param MLCA y2] - 0.265}] 16.0 [expr {[param MLCA y2] - 0.265}]]
+
+# tail source, loads, quad and m5/m6 well
+foreach name {MT1 MT2 MT3} {
+    set y [expr {[param $name cy] + 4}]
+    route m2 0.4 [list [col $name 0] $y 23.115 $y]
+    via via1 23.115 $y
+    foreach x {41.55 67.5} {stack $x $y 2 4}
+}
+foreach {name y} {MT1 152.0 MT2 169.19} {
+    route m2 0.4 [list [col $name 26] $y 86.615 $y]
+    via via1 86.615 $y
+}
+stack 41.55 121.5 1 4
+stack 42.6 130.0 1 4
+route m4 0.6 {41.55 130.0 42.6 130.0}
+route m4 1.0 [list 41.55 121.5 41.55 $y_vdd]
+stack 93.39 118.0 1 4
+route m4 0.6 {67.5 118.0 93.39 118.0}
+route m4 1.0 [list 67.5 118.0 67.5 $y_vdd]
+
+# settling aid pmos
+via via1 [col MAD 1] [param MAD cy]
+route m2 0.4 [list [col MAD 1] [param MAD cy] [col MAD 1] 102.9 [col MAP 0] 102.9 [col MAP 0] 113.8]
+via via1 [col MAP 0] [param MAP cy]
+via via1 [col MAL 0] [param MAL cy]
+stack [col MAL 0] [param MAL cy] 2 4
+route m4 0.6 [list [col MAL 0] [param MAL cy] 103.0 [param MAL cy]]
+via via1 103.5 [expr {[param MAL y2] - 0.265}]
+route m2 0.4 [list 103.5 [expr {[param MAL y2] - 0.265}] 103.5 115.8]
+stack 103.5 115.8 2 4
+route m4 0.6 {103.0 115.8 103.5 115.8}
+route m4 1.0 [list 103.0 [param MAL cy] 103.0 $y_vdd]
+
+# resistance circuit and vin_ref copy well, start-up drain
+stack 168.1 150.0 1 4
+route m4 1.0 [list 168.1 129.9 168.1 $y_vdd]
+strap MSU 1 [param MSU cy]
+stack [col MSU 1] [param MSU cy] 2 4
+route m4 0.6 [list [col MSU 1] [param MSU cy] 168.1 [param MSU cy]]
+
+# filter gates on vdd
+foreach name {MRT12 MRT34} {
+    set bar [gatebar $name n 0 1]
+    foreach k {0 1} {
+        stack [pad $name $k] $bar 1 4
+        route m4 0.6 [list [pad $name $k] $bar [pad $name $k] $y_vdd]
+    }
+}
+
+# sink ring, resistor ring and the small nmos sources to vss
+foreach x {12.0 35.0 80.0 98.9} {
+    stack $x 1.0 1 4
+    route m4 1.0 [list $x 1.0 $x $y_vss]
+}
+via via1 111.5 [expr {[param res y1] + 0.265}]
+route m2 0.4 [list 111.5 [expr {[param res y1] + 0.265}] $sink_ring_x2 [expr {[param res y1] + 0.265}]]
+via via1 $sink_ring_x2 [expr {[param res y1] + 0.265}]
+foreach name {MN3 MNP} {via via1 [col $name 1] 71.0}
+route m2 0.4 [list [col MN3 1] 71.0 15.6 71.0]
+via via2 15.6 71.0
+route m3 0.4 [list 15.6 71.0 15.6 $sink_ring_y2]
+stack 15.6 $sink_ring_y2 1 3
+
+# cp and cc bottom plates through their own metal4 contacts
+rect m3 [param CP5 x1] [param CP3 y2] [param CP5 x2] [param CP5 y1]
+foreach name {CP1 CP2} {
+    rect m4 [expr {[param $name x2] - 0.5}] $y_vss [expr {[param $name x2] - 0.02}] [expr {[param $name y1] + 0.3}]
+}
+stack 43.6 $sink_ring_y2 1 4
+route m4 0.48 [list 43.6 $sink_ring_y2 43.6 [expr {[param CC y1] + 0.3}]]
+
+# MQA drain to the ring of MCR
+stack 168.565 113.0 1 3
+route m3 0.4 [list 168.565 113.0 168.565 137.0]
+via via2 168.565 137.0
+route m2 0.4 [list 168.565 137.0 [col MQA 0] 137.0]
+via via1 [col MQA 0] 137.0
+
+# vss on the east edge for the rings of the resistance circuit and the filter capacitors
+set x_vss_east 182.5
+route m3 0.4 [list $x_vss_east $y_vss $x_vss_east [param MN12 cy]]
+stack $x_vss_east $y_vss 3 4
+foreach {x y} [list 177.695 70.0 177.695 90.0 [expr {[param MCR x2] - 0.265}] 106.0 167.74 103.5 178.485 [param MN12 cy]] {
+    via via1 $x $y
+    route m2 0.4 [list $x $y $x_vss_east $y]
+    via via2 $x_vss_east $y
+}
+# ring sides of stacked strips are joined into one metal1 line
+foreach {a b} {MN12 MNH MNH MNT MNT MPR} {
+    foreach x {136.765 178.485} {
+        rect m1 [expr {$x - 0.115}] [expr {[param $a y2] - 0.4}] [expr {$x + 0.115}] [expr {[param $b y1] + 0.4}]
+    }
+}
+foreach {a b} {MPG MQT1 MQT1 MQT2 MQT2 MPH1 MPH1 MPH2} {
+    foreach x {134.225 175.945} {
+        rect m1 [expr {$x - 0.115}] [expr {[param $a y2] - 0.4}] [expr {$x + 0.115}] [expr {[param $b y1] + 0.4}]
+    }
+}
+route m1 0.3 [list 133.695 162.0 134.225 162.0]
+stack 175.945 164.8 1 4
+route m4 0.6 [list 175.945 164.8 168.1 164.8]
+
+# vss spine on metal4 for the aid sink and M8, west of the ncp wiring
+set x_vss_aid 98.9
+route m4 1.0 [list $x_vss_aid $y_vss $x_vss_aid 124.0 [expr {[param M8 x2] - 0.265}] 124.0]
+stack [expr {[param M8 x2] - 0.265}] 125.0 1 4
+route m4 0.6 [list [expr {[param M8 x2] - 0.265}] 124.0 [expr {[param M8 x2] - 0.265}] 125.0]
+stack [expr {[param MAK x1] + 0.265}] 94.0 1 4
+route m4 0.6 [list [expr {[param MAK x1] + 0.265}] 94.0 $x_vss_aid 94.0]
 
 gds write build/layout/core.gds
