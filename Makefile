@@ -5,7 +5,9 @@ CELLS := preamp rescirc bias shaper_ota shaper_follower injector
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout test signoff check demo pending clean overload crossings
+PYTHON_EXE ?= python3
+
+.PHONY: all netlist layout layout-png test signoff check demo pending clean overload crossings
 
 all: netlist cosim layout
 
@@ -18,12 +20,25 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-# the drawn core's schematic for LVS, from the leaf netlists
-layout: build/layout/core.spice
+# the drawn core: its schematic for LVS, from the leaf netlists, and its GDS from the Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.spice build/layout/core.gds
 
 build/layout/core.spice: build/xschem/preamp.spice build/xschem/rescirc.spice spice/core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# magic reports a failed script only in its log, so the GDS is checked for
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/core.log"; exit 1; }
+
+# picture of the drawn core for the design notes
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
 test: test-sequencer test-seq-measure test-measure
 

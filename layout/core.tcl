@@ -1077,3 +1077,4 @@ stack [expr {[param MAK x1] + 0.265}] 94.0 1 4
 route m4 0.6 [list [expr {[param MAK x1] + 0.265}] 94.0 $x_vss_aid 94.0]
 
 gds write build/layout/core.gds
+quit -noprompt
