@@ -1,4 +1,5 @@
-# coordinates in um on the 5 nm grid; magic's own snap, path, wire and grid are left alone
+# coordinates in um, on the 5 nm grid
+# the names snap, path, wire and grid stay free, because magic's own commands use them
 proc ongrid {v} {expr {round($v * 200.0) / 200.0}}
 proc um {v} {format %.3fum [ongrid $v]}
 
@@ -108,7 +109,9 @@ proc stack {x y a b} {
     }
 }
 
+# label on a small square of the layer, so that it lands in the top cell over a device's own metal
 proc tag {net layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     box [um $x] [um $y] [um $x] [um $y]
     label $net c $layer
 }
@@ -200,7 +203,7 @@ foreach segments $sink_rows {
         via via2 $x [expr {$y + $level}]
     }
 
-    # gates on the top pads; the middle dummy of rows 1 and 4 is bridged on metal2
+    # gates on the top pads, bridged on metal2 over the middle dummy of rows 1 and 4
     set left [lindex $segments 0]
     set right [lindex $segments 4]
     set bar [pady $left n]
@@ -309,7 +312,7 @@ set pair {w 20 l 0.4}
 row pfet_01v8 43.3 126.5 0 $pair {quad_d1 1 quad_n 40 quad_d2 1}
 set quad_end [row pfet_01v8 43.3 103.1 0 $pair {quad_d3 1 quad_s 40 quad_d4 1}]
 ring p 42.6 91.9 [expr {$quad_end + 0.7}] 137.7 viagl 100 viagr 100
-# one nwell with the loads and m5/m6 beside it; a tap between the rows for latch-up
+# loads, quad and m5/m6 in one nwell, with a tap between the quad rows
 rect nwell 41.5 96.035 42.9 123.965
 rect nwell [expr {$quad_end + 0.9}] 98.535 76.6 121.465
 tapbar p 42.6 [expr {$quad_end + 0.7}] 114.8
