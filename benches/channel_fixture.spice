@@ -17,4 +17,4 @@ rpre pre_out 0 10meg
 csh sh_out 0 5p
 rsh sh_out 0 1meg
 
-.nodeset v(in)=0.3 v(pre_out)=0.7 v(xch.xcore.xrc.ncp)=0.35 v(xch.xcore.xrc.ncs)=1.45
+.nodeset v(in)=0.3 v(pre_out)=0.7 v(xch.xcore.xrc_ncp)=0.35 v(xch.xcore.xrc_ncs)=1.45

@@ -12,7 +12,7 @@ xcf_unit 0 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 .control
 set num_threads=1
 op
-let m8_gate = v(xch.xcore.xrc.ncp)
+let m8_gate = v(xch.xcore.xrc_ncp)
 echo "m8_gate_v = $&m8_gate"
 set cp_units = 5
 .endc

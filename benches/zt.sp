@@ -12,16 +12,16 @@ cq q_node in 100f
 
 * replicas of one finger of each folding device, on copies of its terminal voltages, so that
 * the margins read the same in the drawn core, whose devices are renumbered by extraction
-ecopy_fa copy_fa 0 xch.xcore.xpre.fa 0 1
-ecopy_fb copy_fb 0 xch.xcore.xpre.fb 0 1
-ecopy_fa_s copy_fa_s 0 xch.xcore.xpre.fa_s 0 1
-ecopy_fb_s copy_fb_s 0 xch.xcore.xpre.fb_s 0 1
-ecopy_vbn copy_vbn 0 xch.xcore.xpre.vbn 0 1
-ecopy_vbnc copy_vbnc 0 xch.xcore.xpre.vbnc 0 1
-ecopy_vbpc copy_vbpc 0 xch.xcore.xpre.vbpc 0 1
-ecopy_ob copy_ob 0 xch.xcore.xpre.ob 0 1
-ecopy_la copy_la 0 xch.xcore.xpre.la 0 1
-ecopy_lb copy_lb 0 xch.xcore.xpre.lb 0 1
+ecopy_fa copy_fa 0 xch.xcore.xpre_fa 0 1
+ecopy_fb copy_fb 0 xch.xcore.xpre_fb 0 1
+ecopy_fa_s copy_fa_s 0 xch.xcore.xpre_fa_s 0 1
+ecopy_fb_s copy_fb_s 0 xch.xcore.xpre_fb_s 0 1
+ecopy_vbn copy_vbn 0 xch.xcore.xpre_vbn 0 1
+ecopy_vbnc copy_vbnc 0 xch.xcore.xpre_vbnc 0 1
+ecopy_vbpc copy_vbpc 0 xch.xcore.xpre_vbpc 0 1
+ecopy_ob copy_ob 0 xch.xcore.xpre_ob 0 1
+ecopy_la copy_la 0 xch.xcore.xpre_la 0 1
+ecopy_lb copy_lb 0 xch.xcore.xpre_lb 0 1
 ecopy_pre copy_pre 0 pre_out 0 1
 xreplica_mna copy_fa copy_vbn copy_fa_s 0 sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
@@ -43,9 +43,9 @@ xreplica_mlcb copy_ob copy_vbpc copy_lb vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=
 .control
 set num_threads=1
 op
-let m4_headroom = v(vdd) - v(xch.xcore.xrc.ncs)
-let tail_headroom = v(vdd) - v(xch.xcore.xpre.tail)
-let fold_node = v(xch.xcore.xpre.fa)
+let m4_headroom = v(vdd) - v(xch.xcore.xrc_ncs)
+let tail_headroom = v(vdd) - v(xch.xcore.xpre_tail)
+let fold_node = v(xch.xcore.xpre_fa)
 let baseline = v(pre_out)
 let vin_ref_tap = v(xch.vin_ref)
 let input_node = v(in)
@@ -72,5 +72,6 @@ foreach device mla mlb mlca mlcb
   let margin_{$device} = abs(@m.xreplica_{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_{$device}.msky130_fd_pr__pfet_01v8[vdsat])
 end
 .endc
+.include $ROOT/benches/measure/margins.ctl
 .include $ROOT/benches/measure/zt.ctl
 .end

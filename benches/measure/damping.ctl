@@ -3,7 +3,7 @@
 * gm2 is read as the step of M8's gate (ncp) when the leakage moves by 2%, because M8 takes all of
 * it; Cp and Cf are the deck's reference MIM units at this corner (xcp_unit times cp_units, xcf_unit).
 .control
-save pre_out xch.xcore.xrc.ncp
+save pre_out xch.xcore.xrc_ncp
 
 let leak = -1
 let leak = @iac[dc]
@@ -16,11 +16,11 @@ set leak_low = "$&leak_low"
 set leak_high = "$&leak_high"
 alter iac dc = $leak_low
 op
-let gate = v(xch.xcore.xrc.ncp)
+let gate = v(xch.xcore.xrc_ncp)
 set gate_low = "$&gate"
 alter iac dc = $leak_high
 op
-let gate = v(xch.xcore.xrc.ncp)
+let gate = v(xch.xcore.xrc_ncp)
 set gate_high = "$&gate"
 alter iac dc = $leak
 op

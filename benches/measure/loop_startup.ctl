@@ -1,6 +1,6 @@
-* loop start-up, on vsupply, supply, vdd, pre_out, xch.vbl, xch.vin_ref and xch.xcore.xpre.vin_f
+* loop start-up, on vsupply, supply, vdd, pre_out, xch.vbl, xch.vin_ref and xch.xcore.xpre_vin_f
 .control
-save supply vdd pre_out xch.vbl xch.vin_ref xch.xcore.xpre.vin_f
+save supply vdd pre_out xch.vbl xch.vin_ref xch.xcore.xpre_vin_f
 
 * running state, from an operating point of its own
 op
@@ -13,7 +13,7 @@ let level = v(supply)
 let pre_op = v(pre_out)
 let vbl_op = v(xch.vbl)
 let vin_ref_op = v(xch.vin_ref)
-let vin_f_op = v(xch.xcore.xpre.vin_f)
+let vin_f_op = v(xch.xcore.xpre_vin_f)
 if level = -1 or pre_op = -1 or vbl_op = -1 or vin_ref_op = -1 or vin_f_op = -1
   echo "loop_startup: the operating point is incomplete"
   quit 1
@@ -47,7 +47,7 @@ let vin_f_end = -1
 meas tran t90 when v(vdd)=$level90 rise=1
 meas tran pre_end find v(pre_out) at=30m
 meas tran vin_ref_end find v(xch.vin_ref) at=30m
-meas tran vin_f_end find v(xch.xcore.xpre.vin_f) at=30m
+meas tran vin_f_end find v(xch.xcore.xpre_vin_f) at=30m
 let pre_off = abs(pre_end - $pre_op) * 1e3
 let vin_ref_off = abs(vin_ref_end - $vin_ref_op) * 1e3
 let vin_f_off = abs(vin_f_end - $vin_f_op) * 1e3
@@ -84,7 +84,7 @@ meas tran t90 when v(vdd)=$level90 rise=1
 meas tran pre_start find v(pre_out) at=0
 meas tran pre_end find v(pre_out) at=42m
 meas tran vin_ref_end find v(xch.vin_ref) at=42m
-meas tran vin_f_end find v(xch.xcore.xpre.vin_f) at=42m
+meas tran vin_f_end find v(xch.xcore.xpre_vin_f) at=42m
 let start_off = abs(pre_start - $pre_op) * 1e3
 let pre_off = abs(pre_end - $pre_op) * 1e3
 let vin_ref_off = abs(vin_ref_end - $vin_ref_op) * 1e3

@@ -11,18 +11,17 @@ CYCLE_RAMP_MS = 1.0
 FIGURES = {'ramp_settle_ms', 'cycle_settle_ms', 'settle_ms', 'pre_op_v', 'vin_ref_op_v', 'vin_f_op_v'}
 
 
-def channel(tau_ms=2.0, alive_v=1.5, pre_op=0.7, pre_end_offset=0.0, vin_f_tau_ms=None, vin_f_node='vin_f',
+def channel(tau_ms=2.0, alive_v=1.5, pre_op=0.7, pre_end_offset=0.0, vin_f_tau_ms=None, vin_f_node='xpre_vin_f',
             supply='vsupply'):
     # pre_out relaxes from 1.2 V to its running level with tau_ms once the supply is above alive_v;
     # a capacitor holds that state, so the operating point is the running state and uic is not
     vin_f = (f'rvin_f vin_f_drive vin_f {vin_f_tau_ms * 1e6}\ncvin_f vin_f 0 1n\nvvin_f_drive vin_f_drive 0 0.3'
-             if vin_f_tau_ms else 'vvin_f vin_f 0 0.3').replace('vin_f ', vin_f_node + ' ')
+             if vin_f_tau_ms else 'vvin_f vin_f 0 0.3').replace(' vin_f ', ' ' + vin_f_node + ' ')
     lines = {
         'vsupply': f'{supply} supply 0 dc 1.8 pwl(0 0 1 1.8)',
         'rsupply': 'rsupply supply vdd 10',
         'rload': 'rload vdd 0 100k',
-        'pre': f'.subckt fake_pre vdd\n{vin_f}\n.ends',
-        'core': '.subckt fake_core vdd\nxpre vdd fake_pre\n.ends',
+        'core': f'.subckt fake_core vdd\n{vin_f}\n.ends',
         'channel': ('.subckt fake_channel vdd pre_out\nxcore vdd fake_core\n'
                     'vvbl vbl 0 0.7\nvvin_ref vin_ref 0 0.3\n'
                     f'balive alive 0 v = v(vdd) > {alive_v} ? 1 : 0\n'

@@ -28,27 +28,27 @@ def with_margins(circuit, margins=None):
 
 def run_margins(circuit, margins=None):
     circuit, extra = with_margins(circuit, margins)
-    return run_deck(circuit, 'zt.ctl', extra)
+    return run_deck(circuit, 'margins.ctl', extra)
 
 
 class Transimpedance(unittest.TestCase):
     def test_peak_of_a_known_band_pass(self):
         for resistance in (70e6, 35e6):
-            figures, _ = run_margins(parallel_rlc(resistance, 0.2e-12, 1.3))
+            figures, _ = run_deck(parallel_rlc(resistance, 0.2e-12, 1.3), 'zt.ctl')
             self.assertAlmostEqual(figures['rf_mohm'], resistance / 1e6, delta=resistance / 1e6 * 0.01)
 
     def test_missing_output_node_prints_nothing(self):
-        figures, failed = run_margins('iac 0 other dc 0 ac 1\nr1 other 0 70meg')
+        figures, failed = run_deck('iac 0 other dc 0 ac 1\nr1 other 0 70meg', 'zt.ctl')
         self.assertNotIn('rf_mohm', figures)
         self.assertTrue(failed)
 
 
-def loop_devices(gm2=100e-9, cp_side=30, cf_side=10, node='ncp'):
-    # stand-ins with the instance paths of the channel: M8's gate ncp moves by the leakage over gm2,
+def loop_devices(gm2=100e-9, cp_side=30, cf_side=10, node='xrc_ncp'):
+    # stand-ins with the net names of the extracted channel: M8's gate moves by the leakage over gm2,
     # and MIM units of 2 fF/um^2 as the deck's reference units; the leakage source iac drives pre_out
     return ('rin in 0 1\ngdrive 0 pre_out in 0 1\n'
-            f'.subckt rc in\ne{node} {node} 0 in 0 {1 / gm2}\nr{node} {node} 0 1meg\n.ends\n'
-            '.subckt core in\nxrc in rc\n.ends\n.subckt ch in\nxcore in core\n.ends\nxch in ch\n'
+            f'.subckt core in\ne{node} {node} 0 in 0 {1 / gm2}\nr{node} {node} 0 1meg\n.ends\n'
+            '.subckt ch in\nxcore in core\n.ends\nxch in ch\n'
             '.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1\nc1 c0 c1 {w*l*2e-15}\n.ends\n'
             f'xcp_unit 0 0 sky130_fd_pr__cap_mim_m3_1 w={cp_side} l={cp_side}\n'
             f'xcf_unit 0 0 sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side}\n')
@@ -99,7 +99,7 @@ class SaturationMargin(unittest.TestCase):
         self.assertNotIn('saturation_margin_low_v', figures)
 
     def test_missing_margins_fail(self):
-        figures, failed = run_deck('vout pre_out 0 pwl(' + self.falling + ')', 'zt.ctl', 'tran 5n 2u\n')
+        figures, failed = run_deck('vout pre_out 0 pwl(' + self.falling + ')', 'margins.ctl', 'tran 5n 2u\n')
         self.assertNotIn('saturation_margin_v', figures)
         self.assertNotIn('saturation_margin_low_v', figures)
         self.assertTrue(failed)
