@@ -6,8 +6,8 @@ xisolation amp_out sh_out vss shaper_isolation
 .ends shaper
 
 .subckt shaper_network drive inn out vss
-* seg sets both time constants together (0.95 us at tt), cd_side and cs_side set cd and cs
-.param seg=80.1 cd_side=27.085 cs_side=15.574
+* seg sets both time constants together (0.94 us at tt), cd_side and cs_side set cd and cs
+.param seg=79.5 cd_side=27.085 cs_side=15.574
 
 * differentiator, cd 5.94 pf and rd 160 kohm
 xcd1 nd drive sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1

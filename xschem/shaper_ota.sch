@@ -68,7 +68,7 @@ C {lab_pin.sym} 420 260 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=o1}
 C {lab_pin.sym} 420 290 0 1 {name=l24 lab=tail}
 T {pair, matches M1} 440 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M3 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M3 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,9 +76,9 @@ C {lab_pin.sym} 780 260 0 0 {name=l25 lab=d1}
 C {lab_pin.sym} 820 260 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 290 0 1 {name=l28 lab=d1}
-T {mirror, 1 um long for matching, narrow
-so its pole stays above the crossover} 840 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M4 L=1 W=4 nf=1 mult=1
+T {mirror, 2 um long against offset at the w/l of 4/1,
+two fingers of 4 um} 840 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M4 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -116,17 +116,17 @@ C {lab_pin.sym} 820 490 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 820 550 0 1 {name=l44 lab=vss}
 T {2 pf of gate cap holds inp still
 against the tail swing at high frequency} 840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=RZ W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 520 0 0 {name=RZ W=0.35 L=27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 490 0 1 {name=l45 lab=o1}
 C {lab_pin.sym} 1200 550 0 1 {name=l46 lab=cz}
 C {lab_pin.sym} 1180 520 0 0 {name=l47 lab=vss}
-T {30 kohm puts the zero below the output pole; more
-costs margin with no port load at ss_cold} 1240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {27 kohm puts the zero below the output pole; more
+costs margin with no port load at fs_0c} 1240 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=l48 lab=cz}
 C {lab_pin.sym} 0 810 0 1 {name=l49 lab=out}
-T {0.59 pf sets gbw with gm of the pair,
-bottom plate on the low-impedance out} 40 840 0 0 0.2 0.2 {}
+T {0.9 pf sets gbw with gm of the pair and holds the margin
+with the lower mirror pole, bottom plate on the low-impedance out} 40 840 0 0 0.2 0.2 {}
 C {capa.sym} 400 780 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 750 0 1 {name=l50 lab=o1}
 C {lab_pin.sym} 400 810 0 1 {name=l51 lab=vss}
