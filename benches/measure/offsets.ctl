@@ -4,11 +4,12 @@
 save pre_out sh_out pre_design sh_design
 tran 200n 20u
 
-* an operating point off the leakage loop's balance moves pre_out by volts per millisecond
-let last = length(time) - 1
-let pre_drift = abs(v(pre_out)[last] - v(pre_out)[0])
-let sh_drift = abs(v(sh_out)[last] - v(sh_out)[0])
-if pre_drift < 0.2m and sh_drift < 0.2m
+* an operating point off the leakage loop's balance moves pre_out by volts per millisecond,
+* some 20 mV in these 20 us; the drawn core's operating point relaxes by up to 0.3 mV and
+* comes back, as the settling aid's sense node (off in operation) settles its leakage
+let pre_drift = vecmax(abs(v(pre_out) - v(pre_out)[0]))
+let sh_drift = vecmax(abs(v(sh_out) - v(sh_out)[0]))
+if pre_drift < 1m and sh_drift < 1m
   let pre_out_mv = (v(pre_out)[0] - v(pre_design)[0]) * 1e3
   let sh_out_mv = (v(sh_out)[0] - v(sh_design)[0]) * 1e3
   echo "pre_out_mv = $&pre_out_mv"
