@@ -32,6 +32,9 @@ csh sh_out 0 5p
 rsh sh_out 0 1meg
 
 .nodeset v(in)=0.3 v(pre_out)=0.7 v(xch.xcore.xrc_ncp)=0.35 v(xch.xcore.xrc_ncs)=1.45
+* the bias block near its running state, without which the operating point of the running
+* state can land on the bias block's zero-current state at ss_cold
+.nodeset v(xch.xbias.vp)=0.6 v(xch.xbias.vn)=0.67 v(xch.vbl)=0.7 v(xch.pon)=0
 
 .control
 set num_threads=1
