@@ -69,11 +69,17 @@ def cells(found):
         if not entries:
             out.append('')
         elif len(entries) == 1:
-            out.append(number(entries[0][1]))
+            where, value = entries[0]
+            suffix = where[len(corner):].lstrip(', ')
+            out.append(f'{number(value)} ({suffix})' if suffix else number(value))
         else:
             low = min(value for _, value in entries)
             high = max(value for _, value in entries)
-            kind = entries[0][0].split(',', 1)[-1].strip() if ',' in entries[0][0] else f'{len(entries)} samples'
+            suffixes = sorted({where[len(corner):].lstrip(', ') for where, _ in entries})
+            if all(suffix.startswith('sample ') for suffix in suffixes):
+                kind = f'{len(entries)} samples'
+            else:
+                kind = ' and '.join(suffixes)
             out.append(f'{number(low)} to {number(high)} ({kind})')
     return out
 
@@ -89,6 +95,8 @@ def main():
             figures = cells(found) if found else ['not measured'] + [''] * (len(CORNERS) - 1)
             stretch = ' (stretch)' if row.get('stretch') else ''
             source = 'RTL in Icarus' if row.get('figure', '').startswith('logic.') else netlist
+            if not found:
+                source = 'not built yet'
             print(f"| {name}{stretch} | {row.get('unit', '')} | {limit(row)} | " + ' | '.join(figures) +
                   f' | {source} |')
 

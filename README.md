@@ -54,35 +54,51 @@ The core (preamplifier, resistance circuit and Cf) is drawn in Magic and every f
 | sh_out | analog out | shaper output, baseline vsh (0.9 V), rises for charge into in. Load from none to 5 pF and at least 1 MOhm |
 | busy | digital out | a burst or a settling wait is in progress |
 
-The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles. From a dead supply, and after a power cycle of 10 ms, pre_out settles to within 10 mV of its baseline in 6 to 11 ms (row baseline_startup).
+The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles. From a dead supply, and after a power cycle of 10 ms, pre_out settles to within 10 mV of its baseline in 7.1 to 10.3 ms at the five corners (row baseline_startup, signoff run of 2026-12-23).
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/channel.toml` on 2026-12-23, on the schematic netlists of every block with their estimated wire loads (no block is drawn yet). The first twelve rows hold locked limits of the specification, and the last seven are rows of the project's own.
+The table below was printed by `python3 doc/results_table.py` from the runs of `signoff run signoff/channel.toml` (SIGNOFF OPEN, every failure listed in signoff/pending) and `signoff run signoff/core.toml` (SIGNOFF PASS) on 2026-12-23. In every row of the channel the core is its extracted netlist (Magic, capacitance only) and the bias block, shaper and injector are their schematics. The rows up to sequencer_hold_slack and core_feedback_resistance hold locked limits of the specification; the rows from input_node_level to sh_out_offset are the project's own. A figure over mismatch stands in the column of the corner where it runs.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Equivalent noise charge, zero leakage (e rms) | at most 500 | 437 | 452 | 453 | 426 |
-| Baseline shift 1 ms after a 0 to 2 nA leakage step (mV) | at most 10 | 0.52 | 3.13 | 4.14 | 0.34 |
-| Effective feedback resistance (MOhm) | 40 to 100 | 77.4 | 78.7 | 81.5 | 76.4 |
-| Feedback resistance sigma/mean, 30 fixed-seed mismatch samples | at most 0.08 | 0.022 | | | |
-| Preamplifier phase margin (deg) | at least 55 | 90.1 | 88.4 | 88.8 | 91.8 |
-| Supply power (mW) | at most 1 | 0.801 | | | |
-| Peak time of the last pulse of a 4 fC burst (us), typical row | 0.95 to 1.05 | 0.986 | | | |
-| Peak time of the last pulse of a 4 fC burst (us) | 0.65 to 1.35 | 0.986 | 1.187 | 1.223 | 0.780 |
-| Shaper amplifier phase margin (deg) | at least 55 | 80.5 | 72.0 | 80.5 | 84.8 |
-| Leakage loop damping ratio at 2.5 nA | at least 1 | 1.33 | 1.28 | 1.35 | 1.29 |
-| Bias start-up time (us) | at most 20 | 0.51 | 0.63 | 0.62 | 0.39 |
-| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | | |
-| Input node dc level (V) | 0.27 to 0.35 | 0.311 | 0.305 | 0.302 | 0.321 |
-| Input-pair tail headroom (V) | at least 0.2 | 0.41 | 0.29 | 0.39 | 0.45 |
-| M4 headroom (V) | at least 0.15 | 0.33 | 0.21 | 0.33 | 0.36 |
-| Test charge through the channel at tp_step = 0.2 V (fC) | 3.4 to 4.6 | 4.01 | 4.23 | 4.20 | 3.82 |
-| Injector charge at tp_step = 0.2 V (fC) | 3.2 to 4.8 | 3.99 | 4.73 | 4.73 | 3.34 |
-| Leakage emulator current, on (nA) | 1.6 to 2.4 | 2.04 | 1.99 | 2.05 | 2.05 |
-| Leakage emulator current, off (pA) | at most 50 | 1.5 | 1.4 | 1.5 | 1.7 |
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_passives_low | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| enc | e rms | at most 500 | 332 | 327 | 366 | 307 | 348 | core extracted, other blocks schematic |
+| enc_stretch (stretch) | e rms | at most 350 | 332 | 327 | 366 | 307 | 348 | core extracted, other blocks schematic |
+| baseline_shift | mV | at most 10 | 0.389 | 0.29 | 0.364 | 0.478 | 0.846 | core extracted, other blocks schematic |
+| feedback_resistance | MOhm | at least 40, at most 100 | 74 | 74 | 79.2 | 71.8 | 79.5 | core extracted, other blocks schematic |
+| resistance_mismatch |  | at most 0.08 | 0.0178 (sigma/mean of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
+| shaper_inl | % | at most 1 | not measured |  |  |  |  | not built yet |
+| preamp_phase_margin | deg | at least 55 | 69.9 | 68.7 | 69.8 | 70.3 | 72.4 | core extracted, other blocks schematic |
+| supply_power | mW | at most 1 | 0.927 |  |  |  |  | core extracted, other blocks schematic |
+| pulse_peak_time_typical | us | at least 0.95, at most 1.05 | 1.01 |  |  |  |  | core extracted, other blocks schematic |
+| pulse_peak_time | us | at least 0.65, at most 1.35 | 1.01 | 1.23 | 1.27 | 0.782 | 0.765 | core extracted, other blocks schematic |
+| shaper_phase_margin | deg | at least 55 | 63.9 | 61.4 | 65.8 | 65.1 | 67.7 | core extracted, other blocks schematic |
+| leakage_loop_damping |  | at least 1 | 1.38 | 1.33 | 1.39 | 1.36 | 1.42 | core extracted, other blocks schematic |
+| bias_startup | us | at most 20 | 5.78 | 6.3 | 6.35 | 5.16 | 5.37 | core extracted, other blocks schematic |
+| baseline_startup | ms | at most 20 | 7.83 to 9.18 (ileak=0 and ileak=2n) | 9.03 to 10.3 (ileak=0 and ileak=2n) | 7.5 to 8.48 (ileak=0 and ileak=2n) | 8.13 to 9.46 (ileak=0 and ileak=2n) | 7.09 to 8.35 (ileak=0 and ileak=2n) | core extracted, other blocks schematic |
+| model_agreement | % | at most 5 | not measured |  |  |  |  | not built yet |
+| sequencer_bench |  | at most 0 | not measured |  |  |  |  | not built yet |
+| sequencer_reset |  | at most 0 | 0 |  |  |  |  | RTL in Icarus |
+| sequencer_route |  | at most 0 | not measured |  |  |  |  | not built yet |
+| sequencer_setup_slack | ns | at least 0 | not measured |  |  |  |  | not built yet |
+| sequencer_hold_slack | ns | at least 0 | not measured |  |  |  |  | not built yet |
+| input_node_level | V | at least 0.27, at most 0.35 | 0.307 | 0.299 | 0.296 | 0.318 | 0.304 | core extracted, other blocks schematic |
+| tail_headroom | V | at least 0.2 | 0.436 | 0.316 | 0.418 | 0.476 | 0.388 | core extracted, other blocks schematic |
+| m4_headroom | V | at least 0.15 | 0.351 | 0.231 | 0.356 | 0.373 | 0.341 | core extracted, other blocks schematic |
+| cp_rule |  | at least 1 | 1.32 | 1.24 | 1.45 | 1.24 | 1.49 | core extracted, other blocks schematic |
+| baseline_shift_mismatch | mV | at most 10 |  | 0.252 to 0.888 (30 samples) |  |  |  | core extracted, other blocks schematic |
+| saturation_margin | V | at least 0 | 0.0581 | 0.0615 | 0.0625 | 0.0545 | 0.0591 | core extracted, other blocks schematic |
+| saturation_margin_low | V | at least 0 | 0.0559 | 0.0606 | 0.0608 | 0.0518 | 0.0557 | core extracted, other blocks schematic |
+| test_charge | fC | at least 3.4, at most 4.6 | 3.94 | 4.13 | 4.13 | 3.75 | 3.71 | core extracted, other blocks schematic |
+| injector_charge | fC | at least 3.2, at most 4.8 | 3.99 | 4.73 | 4.73 | 3.34 | 3.34 | core extracted, other blocks schematic |
+| leakage_emulator_on | nA | at least 1.6, at most 2.4 | 2.04 | 1.99 | 2.05 | 2.05 | 2.05 | core extracted, other blocks schematic |
+| leakage_emulator_off | pA | at most 50 | 1.54 | 1.42 | 1.49 | 1.67 | 1.49 | core extracted, other blocks schematic |
+| detector_gain_change | % | at most 3 | 0.258 | 0.14 | 0.406 | 0.239 | 1.07 | core extracted, other blocks schematic |
+| pre_out_offset | mV | at least -5, at most 5 | -2.52 to 8.49 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
+| sh_out_offset | mV | at least -10, at most 10 | -1.18 to 3.94 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
+| core_feedback_resistance | MOhm | at least 40, at most 100 | 69.1 | 70.6 | 74.5 | 66.5 | 74.5 | core extracted |
 
-The stretch goal of 350 e is missed at every corner. The shaper's integral nonlinearity, the model's agreement, the loop start-up, the sequencer's bench around the model and its OpenROAD flow are not built yet and stand in signoff/pending, with the drawn core and the datasheet.
+Missed and open, as listed in signoff/pending: pre_out_offset (-2.5 to 8.5 mV against 5 mV, after three recorded attempts), the stretch goal of 350 e (366 e at ss_hot), and the parts not built yet: the real-number model with shaper_inl and model_agreement, the sequencer's bench around the model, its OpenROAD flow, the circuit fault that moves a figure of the model, the run with leak_on set, and the datasheet.
 
 ## Sign-off
 
