@@ -29,10 +29,12 @@ rpon pon_source pon 10k
 
 xcore vdd 0 in pre_out iref vbl vin_ref ib_pre pon vgp core
 
-* detector, the leakage emulator's mirror gates on vgp, and the shaper input with the port load
+* detector, the leakage emulator's mirror gates on vgp, and on pre_out the port load at its limit
+* of 0.5 pF and 10 MOhm with the shaper follower's input, 35 to 46 fF from 160 kHz to 1 MHz
+* (ac run of the follower at its tt operating point, 2026-12-23)
 cdet in 0 10p
 cvgp vgp 0 2p
-cpre pre_out 0 2p
+cpre pre_out 0 0.55p
 rpre pre_out 0 10meg
 
 iac 0 in dc 0 ac 1

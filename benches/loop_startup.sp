@@ -26,7 +26,7 @@ vleak leak_en 0 0
 xch vdd 0 in iref tp_step strobe leak_en pre_out sh_out channel
 
 * port loads at their stated limits
-cpre pre_out 0 2p
+cpre pre_out 0 0.5p
 rpre pre_out 0 10meg
 csh sh_out 0 5p
 rsh sh_out 0 1meg
