@@ -54,7 +54,7 @@ The core (preamplifier, resistance circuit and Cf) is drawn in Magic and every f
 | sh_out | analog out | shaper output, baseline vsh (0.9 V), rises for charge into in. Load from none to 5 pF and at least 1 MOhm |
 | busy | digital out | a burst or a settling wait is in progress |
 
-The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles. From a dead supply, and after a power cycle of 10 ms, pre_out settles to within 10 mV of its baseline in 7.1 to 10.3 ms at the five corners (row baseline_startup, signoff run of 2026-12-23).
+The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles. From a dead supply, and after a power cycle of 10 ms, pre_out settles to within 10 mV of its baseline in 7.0 to 10.3 ms at the five corners (row baseline_startup, signoff run of 2026-12-23).
 
 ## Results
 
@@ -75,7 +75,7 @@ The table below was printed by `python3 doc/results_table.py` from the runs of `
 | shaper_phase_margin | deg | at least 55 | 63.9 | 61.4 | 65.8 | 65.1 | 67.7 | core extracted, other blocks schematic |
 | leakage_loop_damping |  | at least 1 | 1.38 | 1.33 | 1.39 | 1.36 | 1.42 | core extracted, other blocks schematic |
 | bias_startup | us | at most 20 | 5.78 | 6.3 | 6.35 | 5.16 | 5.37 | core extracted, other blocks schematic |
-| baseline_startup | ms | at most 20 | 7.83 to 9.18 (ileak=0 and ileak=2n) | 9.03 to 10.3 (ileak=0 and ileak=2n) | 7.5 to 8.48 (ileak=0 and ileak=2n) | 8.13 to 9.46 (ileak=0 and ileak=2n) | 7.09 to 8.35 (ileak=0 and ileak=2n) | core extracted, other blocks schematic |
+| baseline_startup | ms | at most 20 | 7.84 to 9.17 (ileak=0 and ileak=2n) | 9 to 10.3 (ileak=0 and ileak=2n) | 7.48 to 8.31 (ileak=0 and ileak=2n) | 8.12 to 9.68 (ileak=0 and ileak=2n) | 7.04 to 8.35 (ileak=0 and ileak=2n) | core extracted, other blocks schematic |
 | model_agreement | % | at most 5 | not measured |  |  |  |  | not built yet |
 | sequencer_bench |  | at most 0 | not measured |  |  |  |  | not built yet |
 | sequencer_reset |  | at most 0 | 0 |  |  |  |  | RTL in Icarus |
