@@ -3,18 +3,4 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/shaper.spice
 .include $ROOT/spice/channel.spice
-
-vdd vdd 0 {vdd}
-iref vdd iref 1n
-cdet in 0 10p
-vtp tp_drive 0 0.2
-rtp tp_drive tp_step 1k
-xch vdd 0 in iref tp_step strobe leak_en pre_out sh_out channel
-
-* port loads at their stated limits
-cpre pre_out 0 0.5p
-rpre pre_out 0 10meg
-csh sh_out 0 5p
-rsh sh_out 0 1meg
-
-.nodeset v(in)=0.3 v(pre_out)=0.7 v(xch.xcore.xrc_ncp)=0.35 v(xch.xcore.xrc_ncs)=1.45
+.include $ROOT/benches/channel_surroundings.spice
