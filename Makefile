@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test test-measure test-model signoff check demo pending clean overload crossings
+.PHONY: all netlist layout layout-png test test-measure test-model signoff check demo pending clean overload crossings linearity
 
 all: netlist cosim layout
 
@@ -69,6 +69,11 @@ overload: all
 
 crossings: all
 	python3 sweeps/crossings.py
+
+# model records over 0.5 to 30 fC, leakage to 2.5 nA, 100 fC and 50 kHz, fitted at every corner
+linearity: all
+	@mkdir -p build/linearity
+	python3 model/linearity.py | tee build/linearity/records.rst
 
 clean:
 	rm -rf build spec

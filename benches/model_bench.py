@@ -9,7 +9,7 @@ sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
-from model import fit  # noqa: E402
+from model import fit, icarus  # noqa: E402
 
 DECKS = ('model_ac', 'model_large', 'model_pulse')
 CHARGE_TIME = 10e-6
@@ -88,20 +88,10 @@ def fit_corner(folder, header, netlist):
 
 
 def run_model(folder, parameters, charge_fc):
-    """Compiles the model bench with the fitted parameters and reads its peaks."""
-    binary = os.path.join(folder, 'model_bench.vvp')
-    overrides = [f'-Pmodel_bench.{name}={value:.9g}' for name, value in parameters.items()]
-    overrides.append(f'-Pmodel_bench.CHARGE_FC={charge_fc:.9g}')
-    sources = [os.path.join(ROOT, 'model', 'model_bench.sv'), os.path.join(ROOT, 'model', 'channel_model.sv')]
-    subprocess.run(['iverilog', '-g2012', '-Wall', '-o', binary] + overrides + sources,
-                   check=True, timeout=120)
-    result = subprocess.run(['vvp', '-n', binary], capture_output=True, text=True, timeout=600)
-    with open(os.path.join(folder, 'model_bench.log'), 'w') as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise fit.FitError(f'the model bench failed in Icarus (exit {result.returncode})')
+    """Runs the model bench with the fitted parameters and reads its peaks."""
+    output = icarus.run_bench('model_bench', folder, dict(parameters, CHARGE_FC=charge_fc))
     peaks = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = PEAK.match(line.strip())
         if match:
             peaks[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))

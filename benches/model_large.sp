@@ -1,4 +1,4 @@
-model fit, large-signal discharge after 30 fC and after a further 100 fC
+model fit, large-signal discharge after 40 fC and after a further 100 fC
 .include $ROOT/spice/shaper.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/channel_surroundings.spice
@@ -6,8 +6,8 @@ model fit, large-signal discharge after 30 fC and after a further 100 fC
 vstrobe strobe 0 0
 vleak leak_en 0 0
 
-* 30 fC at 10 us and 100 fC at 150 us through 100 fF, 1 ns edges
-vq q_drive 0 pwl(0 0 10u 0 10.001u 0.3 150u 0.3 150.001u 1.3)
+* 40 fC at 10 us and 100 fC at 150 us through 100 fF, 1 ns edges
+vq q_drive 0 pwl(0 0 10u 0 10.001u 0.4 150u 0.4 150.001u 1.4)
 rq q_drive q_node 50
 cq q_node q_sense 100f
 vsense q_sense in 0

@@ -147,12 +147,16 @@ def fit_shaper(freq, h, low=1e3, high=5e6):
     def unpack(point):
         return point[0], math.exp(point[1]), math.exp(point[2]), point[3] * tau
 
+    # errors against the peak response, so that the fit follows the band that the pulse uses
+    scale = np.abs(h[top])
+
     def residual(point):
-        return relative_error(shaper_response(freq, *unpack(point)), h)
+        error = (shaper_response(freq, *unpack(point)) - h) / scale
+        return np.concatenate([error.real, error.imag])
 
     point, rms = levenberg_marquardt(residual, start)
     if rms > 0.05:
-        raise FitError(f'shaper fit misses by {rms:.1%} rms')
+        raise FitError(f'shaper fit misses by {rms:.1%} of its peak rms')
     gain, tau_diff, tau_int, delay = unpack(point)
     if delay < 0:
         raise FitError(f'shaper fit gives a negative delay of {delay * 1e9:.1f} ns')
