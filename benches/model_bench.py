@@ -11,7 +11,6 @@ import numpy as np  # noqa: E402
 
 from model import fit, icarus  # noqa: E402
 
-DECKS = ('model_ac', 'model_large', 'model_pulse')
 CHARGE_TIME = 10e-6
 LARGE_CHARGE_TIME = 10e-6
 OVERLOAD_TIME = 150e-6
@@ -52,38 +51,38 @@ def complex_columns(data, first):
 
 
 def fit_corner(folder, header, netlist):
-    # small signal: pre_out / i_in and sh_out / pre_out
-    ac_log = run_deck('model_ac', folder, header, netlist)
-    bases = fit.read_op(ac_log, ('pre_base_v', 'sh_base_v'))
-    ac = fit.read_columns(os.path.join(folder, 'model_ac.txt'), 6)
-    freq = ac[:, 0]
-    pre_out = complex_columns(ac, 1)
-    sh_out = complex_columns(ac, 4)
-    core = fit.fit_transimpedance(freq, pre_out)
-    shaper = fit.fit_shaper(freq, sh_out / pre_out)
+    # core with its bias from the bench: pre_out / i_in, then the pair's saturation current and the lowest pre_out
+    core_log = run_deck('model_core_ac', folder, header, netlist)
+    pre_base = fit.read_op(core_log, ('pre_base_v',))['pre_base_v']
+    ac = fit.read_columns(os.path.join(folder, 'model_core_ac.txt'), 3)
+    core = fit.fit_transimpedance(ac[:, 0], complex_columns(ac, 1))
 
-    # large signal: the pair's saturation current and the lowest pre_out
-    run_deck('model_large', folder, header, netlist)
-    large = fit.read_columns(os.path.join(folder, 'model_large.txt'), 2)
+    run_deck('model_core_large', folder, header, netlist)
+    large = fit.read_columns(os.path.join(folder, 'model_core_large.txt'), 2)
     time, level = large[:, 0], large[:, 1]
     recovery = (time > LARGE_CHARGE_TIME) & (time < OVERLOAD_TIME)
-    iref = fit.pair_current(time[recovery], level[recovery], bases['pre_base_v'],
-                            core['rf'], core['cf'], core['loop_zero'])
+    iref = fit.pair_current(time[recovery], level[recovery], pre_base, core['rf'], core['cf'], core['loop_zero'])
     overload = time > OVERLOAD_TIME
     if not np.any(overload):
         raise fit.FitError('the large-signal run ends before its overload')
     pre_min = float(np.min(level[overload]))
 
-    # the transistor run that the model is compared with
+    # shaper with its bias from the bench: sh_out / pre_out
+    shaper_log = run_deck('model_shaper', folder, header, netlist)
+    sh_base = fit.read_op(shaper_log, ('sh_base_v',))['sh_base_v']
+    response = fit.read_columns(os.path.join(folder, 'model_shaper.txt'), 6)
+    shaper = fit.fit_shaper(response[:, 0], complex_columns(response, 4) / complex_columns(response, 1))
+
+    # the whole channel, which the model is compared with
     run_deck('model_pulse', folder, header, netlist)
     pulse = fit.read_columns(os.path.join(folder, 'model_pulse.txt'), 4)
     measured = fit.pulse_figures(pulse[:, 0], pulse[:, 1], pulse[:, 3], CHARGE_TIME)
 
     return {
         'RF': core['rf'], 'CF': core['cf'], 'LOOP_ZERO': core['loop_zero'], 'TAU_PRE': core['tau_pre'],
-        'IREF': iref, 'PRE_BASE': bases['pre_base_v'], 'PRE_MIN': pre_min,
+        'IREF': iref, 'PRE_BASE': pre_base, 'PRE_MIN': pre_min,
         'SHAPER_GAIN': shaper['gain'], 'TAU_DIFF': shaper['tau_diff'], 'TAU_INT': shaper['tau_int'],
-        'SHAPER_DELAY': shaper['delay'], 'SH_BASE': bases['sh_base_v'],
+        'SHAPER_DELAY': shaper['delay'], 'SH_BASE': sh_base,
     }, measured, core['rms'], shaper['rms']
 
 

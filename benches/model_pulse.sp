@@ -1,4 +1,4 @@
-model comparison, whole channel with 4 fC
+model comparison, the whole channel with 4 fC
 .include $ROOT/spice/shaper.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/channel_surroundings.spice

@@ -1,21 +1,0 @@
-model fit, large-signal discharge after 40 fC and after a further 100 fC
-.include $ROOT/spice/shaper.spice
-.include $ROOT/spice/channel.spice
-.include $ROOT/benches/channel_surroundings.spice
-
-vstrobe strobe 0 0
-vleak leak_en 0 0
-
-* 40 fC at 10 us and 100 fC at 150 us through 100 fF, 1 ns edges
-vq q_drive 0 pwl(0 0 10u 0 10.001u 0.4 150u 0.4 150.001u 1.4)
-rq q_drive q_node 50
-cq q_node q_sense 100f
-vsense q_sense in 0
-
-.control
-set num_threads=1
-save pre_out
-tran 10n 200u 0 20n
-wrdata model_large.txt v(pre_out)
-.endc
-.end
