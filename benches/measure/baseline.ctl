@@ -2,6 +2,9 @@
 .control
 save pre_out
 tran 1u 1.2m
+set wr_singlescale
+set wr_vecnames
+wrdata baseline_pre_out.txt v(pre_out)
 let before = -1
 let after = -1
 let swing_low = -1
