@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test signoff check demo pending clean overload crossings
+.PHONY: all netlist layout layout-png test test-measure test-plots signoff check demo pending clean overload crossings plots
 
 all: netlist cosim layout
 
@@ -40,10 +40,13 @@ build/layout/core.gds: layout/core.tcl
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
-test: test-sequencer test-seq-measure test-measure
+test: test-sequencer test-seq-measure test-measure test-plots
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -t . -v
+
+test-plots:
+	python3 -m unittest discover -s tests/plots -t . -v
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -66,6 +69,18 @@ overload: all
 
 crossings: all
 	python3 sweeps/crossings.py
+
+# datasheet plots in doc/, from their own runs; matplotlib goes into a venv that keeps the system NumPy
+PLOTS_VENV := build/plots-venv
+
+$(PLOTS_VENV)/installed:
+	rm -rf $(PLOTS_VENV)
+	python3 -m venv --system-site-packages $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet matplotlib==3.11.2
+	touch $@
+
+plots: all $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python doc/plots.py
 
 clean:
 	rm -rf build spec
