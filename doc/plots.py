@@ -229,7 +229,7 @@ def finish(fig, axes, note, path):
 
 
 def draw_pulses(pyplot, data, note, path):
-    fig, axes = figure(pyplot, 'Pulse shapes at sh_out')
+    fig, axes = figure(pyplot, 'Pulse shapes at sh_out, 0.5 to 8 fC into the input')
     for charge_fc, since, signal in data['tt']:
         shown = (since >= -1e-6) & (since <= 9e-6)
         axes.plot(since[shown] * 1e6, signal[shown] * 1e3, linewidth=1.2, label=f'{charge_fc} fC')
@@ -239,7 +239,7 @@ def draw_pulses(pyplot, data, note, path):
 
 
 def draw_transimpedance(pyplot, data, note, path):
-    fig, axes = figure(pyplot, '|pre_out / i_in|')
+    fig, axes = figure(pyplot, 'Transimpedance |pre_out / i_in|')
     for color, (corner, curves) in zip(('C0', 'C3', 'C2'), data.items()):
         for style, (leakage, frequency, impedance) in zip(('-', '--'), curves):
             axes.loglog(frequency, impedance / 1e6, style, color=color, linewidth=1.2,
@@ -264,7 +264,8 @@ def draw_enc(pyplot, data, note, path):
         axes.plot(detectors, values, 'o-', color=color, linewidth=1.2, markersize=4, label=corner)
     axes.set_xlabel('detector capacitance (pF)', fontsize=9)
     axes.set_ylabel('ENC (e rms)', fontsize=9)
-    axes.set_xlim(left=0)
+    axes.set_xticks(detectors)
+    axes.set_xlim(0, max(detectors) + 1)
     axes.set_ylim(bottom=0)
     finish(fig, axes, note, path)
 

@@ -127,6 +127,15 @@ Records outside CI, which gate nothing and are kept in doc/design_notes.rst with
     make crossings    each block's shortest bench at the crossings of process with supply, temperature and passives
     make layout-png   the picture of the drawn core, doc/core_layout.png, from its GDS
 
+The datasheet plots in doc/ are drawn by `make plots` from runs that it starts, with the core extracted. The benches plot_pulses, plot_zt and plot_enc in signoff/channel.toml serve the plots alone and gate nothing, and the leakage-step plot reuses the baseline bench. The target installs matplotlib into a virtual environment under build/ and runs doc/plots.py, which stops with an error if a run fails or a data file is missing or unreadable. doc/plots.txt lists the bench, corners and date of the runs behind each plot. The picture of the core is left to `make layout-png`.
+
+| Plot | Bench | Corners |
+|---|---|---|
+| doc/pulse_shapes.png | plot_pulses | tt |
+| doc/transimpedance.png | plot_zt | tt, ss_hot, ff_cold |
+| doc/leakage_step.png | baseline | tt, ss_hot, ss_cold |
+| doc/enc.png | plot_enc | tt, ss_hot |
+
 ## Documents
 
 doc/design_review.rst holds the reviews of the plan and of the landed channel with the case, fix and covering run of each finding; doc/design_notes.rst the failures met in design with their causes and fixes, the attempts at the rows still missed, and the records of the crossings and overload runs.
