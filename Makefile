@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test test-measure test-model signoff check demo pending clean overload crossings linearity
+.PHONY: all netlist layout layout-png test test-measure test-model test-plots signoff check demo pending clean overload crossings linearity plots
 
 all: netlist cosim layout
 
@@ -40,13 +40,16 @@ build/layout/core.gds: layout/core.tcl
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
-test: test-sequencer test-seq-measure test-measure test-model
+test: test-sequencer test-seq-measure test-measure test-model test-plots
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -t . -v
 
 test-model:
 	python3 -m unittest discover -s tests/model -t . -v
+
+test-plots:
+	python3 -m unittest discover -s tests/plots -t . -v
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -73,7 +76,20 @@ crossings: all
 # model records over 0.5 to 30 fC, leakage to 2.5 nA, 100 fC and 50 kHz, fitted at every corner
 linearity: all
 	@mkdir -p build/linearity
-	python3 model/linearity.py | tee build/linearity/records.rst
+	python3 model/linearity.py > build/linearity/records.rst
+	@cat build/linearity/records.rst
+
+# datasheet plots in doc/, from their own runs; matplotlib goes into a venv that keeps the system NumPy
+PLOTS_VENV := build/plots-venv
+
+$(PLOTS_VENV)/installed:
+	rm -rf $(PLOTS_VENV)
+	python3 -m venv --system-site-packages $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet matplotlib==3.11.2
+	touch $@
+
+plots: all $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python doc/plots.py
 
 clean:
 	rm -rf build spec
