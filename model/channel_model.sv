@@ -3,23 +3,25 @@
 module channel_model #(
     parameter real STEP_NS = 5.0,
 
-    // preamplifier and resistance circuit
-    parameter real RF = 75.0e6,
-    parameter real CF = 0.21e-12,
-    parameter real LOOP_ZERO = 2.6e3,
-    parameter real TAU_PRE = 40.0e-9,
-    parameter real IREF = 1.0e-9,
-    parameter real PRE_BASE = 0.70,
-    parameter real PRE_MIN = 0.36,
+    // preamplifier and resistance circuit; the defaults here and below are the fit at tt
+    // (model bench, 2026-12-23), except PRE_MAX, AID_DROP, CINJ and LEAK_EMULATOR, which are
+    // design values that the fit does not reach
+    parameter real RF = 69.2e6,
+    parameter real CF = 0.2076e-12,
+    parameter real LOOP_ZERO = 2.65e3,
+    parameter real TAU_PRE = 36.2e-9,
+    parameter real IREF = 0.943e-9,
+    parameter real PRE_BASE = 0.695,
+    parameter real PRE_MIN = 0.367,
     parameter real PRE_MAX = 1.20,
     parameter real AID_DROP = 0.30,
 
     // shaper
-    parameter real SHAPER_GAIN = -6.0,
-    parameter real TAU_DIFF = 0.94e-6,
-    parameter real TAU_INT = 0.94e-6,
-    parameter real SHAPER_DELAY = 30.0e-9,
-    parameter real SH_BASE = 0.90,
+    parameter real SHAPER_GAIN = -5.55,
+    parameter real TAU_DIFF = 0.979e-6,
+    parameter real TAU_INT = 0.979e-6,
+    parameter real SHAPER_DELAY = 22.5e-9,
+    parameter real SH_BASE = 0.902,
 
     // injector
     parameter real CINJ = 20.0e-15,

@@ -32,7 +32,7 @@ def run_bench(top, folder, parameters, timeout=600):
     binary = os.path.join(folder, top + '.vvp')
     overrides = [f'-P{top}.{name}={value:.9g}' for name, value in parameters.items()]
     sources = [os.path.join(MODEL, top + '.sv'), os.path.join(MODEL, 'channel_model.sv')]
-    compiled = subprocess.run(['iverilog', '-g2012', '-Wall', '-o', binary] + overrides + sources,
+    compiled = subprocess.run(['iverilog', '-g2012', '-Wall', '-I', MODEL, '-o', binary] + overrides + sources,
                               capture_output=True, text=True, timeout=120)
     if compiled.returncode != 0:
         raise FitError(f'{top} does not compile: {compiled.stderr.strip()}')

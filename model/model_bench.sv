@@ -2,19 +2,7 @@
 
 module model_bench;
 
-  parameter real STEP_NS = 5.0;
-  parameter real RF = 75.0e6;
-  parameter real CF = 0.21e-12;
-  parameter real LOOP_ZERO = 2.6e3;
-  parameter real TAU_PRE = 40.0e-9;
-  parameter real IREF = 1.0e-9;
-  parameter real PRE_BASE = 0.70;
-  parameter real PRE_MIN = 0.36;
-  parameter real SHAPER_GAIN = -6.0;
-  parameter real TAU_DIFF = 0.94e-6;
-  parameter real TAU_INT = 0.94e-6;
-  parameter real SHAPER_DELAY = 30.0e-9;
-  parameter real SH_BASE = 0.90;
+  `include "bench_parameters.svh"
 
   // charge of the transistor run, then the linearity points
   parameter real CHARGE_FC = 4.0;
