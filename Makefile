@@ -40,7 +40,7 @@ build/layout/core.gds: layout/core.tcl
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
-test: test-sequencer test-seq-measure test-measure test-model
+test: test-sequencer test-sequencer-model test-seq-measure test-measure test-model
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -t . -v
