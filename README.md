@@ -119,7 +119,7 @@ Run the tests and both sign-offs, as CI does:
 
     make check
 
-`make check` builds the netlists from the xschem sources, the core's GDS from its Magic script and the sequencer for d_cosim, runs the Icarus test of the sequencer and the tests of the measurement code, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+`make check` builds the netlists from the xschem sources, the core's GDS from its Magic script and the sequencer for d_cosim, runs the Icarus test of the sequencer, the sequencer bench around the real-number model and the tests of the measurement code, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
 Records outside CI, which gate nothing and are kept in doc/design_notes.rst with their run dates:
 
