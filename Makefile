@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test signoff check demo pending clean overload crossings
+.PHONY: all netlist layout layout-png test test-measure test-flow signoff check demo pending clean overload crossings flow
 
 all: netlist cosim layout
 
@@ -40,10 +40,17 @@ build/layout/core.gds: layout/core.tcl
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
-test: test-sequencer test-seq-measure test-measure
+test: test-sequencer test-seq-measure test-measure test-flow
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -t . -v
+
+test-flow:
+	python3 -m unittest discover -s tests/flow -t . -v
+
+# the sequencer through the OpenROAD flow on sky130_fd_sc_hd, in build/flow
+flow:
+	bash flow/run.sh
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -1,0 +1,13 @@
+# the stock repair after the tree is skipped, because the port delays must
+# be taken again against the built tree first
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+set result [catch { detailed_placement } message]
+if {$result != 0} {
+  error "detailed placement after timing repair failed: $message"
+}
+check_placement -verbose
