@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test test-measure test-flow signoff check demo pending clean overload crossings flow
+.PHONY: all netlist layout layout-png test test-measure test-flow signoff check demo pending clean overload crossings flow leak-on
 
 all: netlist cosim layout
 
@@ -73,6 +73,13 @@ overload: all
 
 crossings: all
 	python3 sweeps/crossings.py
+
+leak-on: all
+	@status=0; for corner in tt ss_hot; do \
+	  signoff sim signoff/channel.toml leak_on --corner $$corner --out build/leakon_$$corner \
+	    > build/leakon_$$corner.log 2>&1 || status=1; \
+	  grep -E '^leak_on|error' build/leakon_$$corner.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec
