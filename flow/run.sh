@@ -7,6 +7,8 @@ work=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
 mkdir -p "$work"
 rm -rf "$work"/{logs,objects,reports,results}
 export TMPDIR=/tmp
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 # flow
 if ! timeout 1800 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \

@@ -102,7 +102,7 @@ Missed and open, as listed in signoff/pending: pre_out_offset (-2.5 to 8.5 mV ag
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the chip machine image, with ngspice 45 (XSPICE and d_cosim with Icarus), xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys and the sky130A process kit under $PDK_ROOT. Two configurations are signed off:
+The project needs the sign-off command `signoff`, which is installed on the chip machine image, with ngspice 45 (XSPICE and d_cosim with Icarus), xschem, Magic, netgen, KLayout, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A process kit under $PDK_ROOT. Two configurations are signed off:
 
 - `signoff run signoff/core.toml` checks the drawn core: DRC in KLayout and Magic, LVS in netgen against the core's schematic, capacitance extraction, the locked row core_feedback_resistance on the extracted core (bench core_zt), and a planted layout fault.
 - `signoff run signoff/channel.toml` simulates every bench of the channel, with the core extracted, at the five corners tt, ss_cold, ss_hot, ff_cold and ss_hot_passives_low and over fixed-seed mismatch, and holds each figure to the locked limits in signoff/channel.limits.toml and to the project's own rows.
@@ -115,6 +115,10 @@ Run the channel's main job, a burst of three 4 fC strobes through the whole chan
 
     make demo
 
+Take the sequencer through the OpenROAD flow on sky130_fd_sc_hd in build/flow and print its routing violations and its worst setup and hold slack over the slow and fast corners (the flow bench):
+
+    make flow
+
 Run the tests and both sign-offs, as CI does:
 
     make check
@@ -126,6 +130,7 @@ Records outside CI, which gate nothing and are kept in doc/design_notes.rst with
     make overload     100 fC through 100 fF at tt and ss_cold, recovery of pre_out and sh_out to 1 mV
     make crossings    each block's shortest bench at the crossings of process with supply, temperature and passives
     make layout-png   the picture of the drawn core, doc/core_layout.png, from its GDS
+    make leak-on      the whole channel with leak_on set at tt and ss_hot, pre_out through the leakage wait and after it, the pulse heights, the edges of leak_en and busy
 
 ## Documents
 
