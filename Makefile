@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test test-measure test-model test-plots signoff check demo pending clean overload crossings linearity plots
+.PHONY: all netlist layout layout-png test test-measure test-model test-plots test-flow signoff check demo pending clean overload crossings linearity plots flow leak-on
 
 all: netlist cosim layout
 
@@ -40,7 +40,7 @@ build/layout/core.gds: layout/core.tcl
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
-test: test-sequencer test-sequencer-model test-seq-measure test-measure test-model test-plots
+test: test-sequencer test-sequencer-model test-seq-measure test-measure test-model test-plots test-flow
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -t . -v
@@ -50,6 +50,13 @@ test-model:
 
 test-plots:
 	python3 -m unittest discover -s tests/plots -t . -v
+
+test-flow:
+	python3 -m unittest discover -s tests/flow -t . -v
+
+# the sequencer through the OpenROAD flow on sky130_fd_sc_hd, in build/flow
+flow:
+	bash flow/run.sh
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -90,6 +97,13 @@ $(PLOTS_VENV)/installed:
 
 plots: all $(PLOTS_VENV)/installed
 	$(PLOTS_VENV)/bin/python doc/plots.py
+
+leak-on: all
+	@status=0; for corner in tt ss_hot; do \
+	  signoff sim signoff/channel.toml leak_on --corner $$corner --out build/leakon_$$corner \
+	    > build/leakon_$$corner.log 2>&1 || status=1; \
+	  grep -E '^leak_on|error' build/leakon_$$corner.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec
