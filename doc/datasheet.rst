@@ -33,17 +33,17 @@ Ports
 Port                 Direction  Description and load
 ===================  =========  ==========================================================================================
 vdd, vss             supply     1.7 to 1.9 V, 0 to 70 C, about 0.52 mA at 1.8 V
-in                   analog in  detector node at about 0.30 V, for a detector of 5 to 15 pF whose leakage of 0 to 2 nA flows into it
-iref                 analog in  1 nA into the macro, from a source that cannot pull the node above vdd (a PMOS mirror)
-tp_step              analog in  test-pulse level, 25 to 400 mV above vss for 0.5 to 8 fC, through at most 1 kOhm
-test_en              digital    test mode, synchronised inside
-clk, rst_n           digital    sequencer clock up to 10 MHz, asynchronous reset active low
-burst_count[3:0]     digital    strobes in a burst, 0 fires none
-burst_gap[3:0]       digital    strobe period of (burst_gap + 1) x 1024 clk, strobe high for half of it
-leak_on              digital    leakage emulator on while test_en is high
-pre_out              analog out preamplifier output, baseline vbl (0.70 V), falls by 1/Cf for charge into in; load at most 0.5 pF and at least 10 MOhm
-sh_out               analog out shaper output, baseline vsh (0.90 V), rises for charge into in; load from none to 5 pF and at least 1 MOhm
-busy                 digital    high while a burst or a settling wait is in progress
+in                   input      detector node at about 0.30 V, for a detector of 5 to 15 pF whose leakage of 0 to 2 nA flows into it
+iref                 input      1 nA into the macro, from a source that cannot pull the node above vdd (a PMOS mirror)
+tp_step              input      test-pulse level, 25 to 400 mV above vss for 0.5 to 8 fC, through at most 1 kOhm
+test_en              input      test mode, synchronised inside
+clk, rst_n           input      sequencer clock up to 10 MHz, asynchronous reset active low
+burst_count[3:0]     input      strobes in a burst, 0 fires none
+burst_gap[3:0]       input      strobe period of (burst_gap + 1) x 1024 clk, strobe high for half of it
+leak_on              input      leakage emulator on while test_en is high
+pre_out              output     preamplifier output, baseline vbl (0.70 V), falls by 1/Cf for charge into in; load at most 0.5 pF and at least 10 MOhm
+sh_out               output     shaper output, baseline vsh (0.90 V), rises for charge into in; load from none to 5 pF and at least 1 MOhm
+busy                 output     high while a burst or a settling wait is in progress
 ===================  =========  ==========================================================================================
 
 Operation
@@ -56,7 +56,47 @@ The peak of the small-signal transimpedance equals Rf. The loop can take at most
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS
+The table was printed by ``python3 doc/results_table.py --rst`` from the runs of ``signoff run signoff/channel.toml`` (SIGNOFF OPEN, open only on pre_out_offset) and ``signoff run signoff/core.toml`` (SIGNOFF PASS) of 2026-12-23 in CI's clean clone. In every channel row the core is its extracted netlist and the bias block, shaper and injector are their schematics. shaper_inl and model_agreement come from the real-number model fitted at that corner, the sequencer rows from its RTL in Icarus and from the routed sequencer in OpenSTA. The rows up to sequencer_hold_slack and core_feedback_resistance hold the specification's locked limits, and the rows from input_node_level to sh_out_offset are the project's own. A mismatch figure stands in the column of the corner where it runs. Least and greatest are taken over every corner and sample of the row.
+
+========================  =====  ===========================  ====================================  ================================  ===================================  ===================================  ===================================  ======  ========  ====================================================================
+Row                       Unit   Limit                        tt                                    ss_cold                           ss_hot                               ff_cold                              ss_hot_passives_low                  Least   Greatest  Netlist
+========================  =====  ===========================  ====================================  ================================  ===================================  ===================================  ===================================  ======  ========  ====================================================================
+enc                       e rms  at most 500                  332                                   327                               366                                  307                                  348                                  307     366       core extracted, other blocks schematic
+enc_stretch (stretch)     e rms  at most 350                  332                                   327                               366                                  307                                  348                                  307     366       core extracted, other blocks schematic
+baseline_shift            mV     at most 10                   0.389                                 0.29                              0.364                                0.478                                0.846                                0.29    0.846     core extracted, other blocks schematic
+feedback_resistance       MOhm   at least 40, at most 100     74                                    74                                79.2                                 71.8                                 79.5                                 71.8    79.5      core extracted, other blocks schematic
+resistance_mismatch              at most 0.08                 0.0178 (sigma/mean of 30 samples)                                                                                                                                                      0.0178  0.0178    core extracted, other blocks schematic
+shaper_inl                %      at most 1                    0.0976                                0.0959                            0.0724                               0.118                                0.0806                               0.0724  0.118     model fitted from block runs, core extracted, other blocks schematic
+preamp_phase_margin       deg    at least 55                  69.9                                  68.7                              69.8                                 70.3                                 72.4                                 68.7    72.4      core extracted, other blocks schematic
+supply_power              mW     at most 1                    0.927                                                                                                                                                                                  0.927   0.927     core extracted, other blocks schematic
+pulse_peak_time_typical   us     at least 0.95, at most 1.05  1.01                                                                                                                                                                                   1.01    1.01      core extracted, other blocks schematic
+pulse_peak_time           us     at least 0.65, at most 1.35  1.01                                  1.23                              1.27                                 0.782                                0.765                                0.765   1.27      core extracted, other blocks schematic
+shaper_phase_margin       deg    at least 55                  63.9                                  61.4                              65.8                                 65.1                                 67.7                                 61.4    67.7      core extracted, other blocks schematic
+leakage_loop_damping             at least 1                   1.38                                  1.33                              1.39                                 1.36                                 1.42                                 1.33    1.42      core extracted, other blocks schematic
+bias_startup              us     at most 20                   5.78                                  6.3                               6.35                                 5.16                                 5.37                                 5.16    6.35      core extracted, other blocks schematic
+baseline_startup          ms     at most 20                   7.84 to 9.17 (ileak=0 and ileak=2n)   9 to 10.3 (ileak=0 and ileak=2n)  7.48 to 8.31 (ileak=0 and ileak=2n)  8.12 to 9.68 (ileak=0 and ileak=2n)  7.04 to 8.35 (ileak=0 and ileak=2n)  7.04    10.3      core extracted, other blocks schematic
+model_agreement           %      at most 5                    0.1                                   0.0316                            0.0768                               0.216                                1.03                                 0.0316  1.03      model fitted from block runs, core extracted, other blocks schematic
+sequencer_bench                  at most 0                    0                                                                                                                                                                                      0       0         RTL in Icarus
+sequencer_reset                  at most 0                    0                                                                                                                                                                                      0       0         RTL in Icarus
+sequencer_route                  at most 0                    0                                                                                                                                                                                      0       0         routed sequencer in OpenSTA
+sequencer_setup_slack     ns     at least 0                   77.3                                                                                                                                                                                   77.3    77.3      routed sequencer in OpenSTA
+sequencer_hold_slack      ns     at least 0                   0.134                                                                                                                                                                                  0.134   0.134     routed sequencer in OpenSTA
+input_node_level          V      at least 0.27, at most 0.35  0.307                                 0.299                             0.296                                0.318                                0.304                                0.296   0.318     core extracted, other blocks schematic
+tail_headroom             V      at least 0.2                 0.436                                 0.316                             0.418                                0.476                                0.388                                0.316   0.476     core extracted, other blocks schematic
+m4_headroom               V      at least 0.15                0.351                                 0.231                             0.356                                0.373                                0.341                                0.231   0.373     core extracted, other blocks schematic
+cp_rule                          at least 1                   1.32                                  1.24                              1.45                                 1.24                                 1.49                                 1.24    1.49      core extracted, other blocks schematic
+baseline_shift_mismatch   mV     at most 10                                                         0.252 to 0.888 (30 samples)                                                                                                                      0.252   0.888     core extracted, other blocks schematic
+saturation_margin         V      at least 0                   0.0581                                0.0615                            0.0625                               0.0545                               0.0591                               0.0545  0.0625    core extracted, other blocks schematic
+saturation_margin_low     V      at least 0                   0.0559                                0.0606                            0.0608                               0.0518                               0.0557                               0.0518  0.0608    core extracted, other blocks schematic
+test_charge               fC     at least 3.4, at most 4.6    3.94                                  4.13                              4.13                                 3.75                                 3.71                                 3.71    4.13      core extracted, other blocks schematic
+injector_charge           fC     at least 3.2, at most 4.8    3.99                                  4.73                              4.73                                 3.34                                 3.34                                 3.34    4.73      core extracted, other blocks schematic
+leakage_emulator_on       nA     at least 1.6, at most 2.4    2.04                                  1.99                              2.05                                 2.05                                 2.05                                 1.99    2.05      core extracted, other blocks schematic
+leakage_emulator_off      pA     at most 50                   1.54                                  1.42                              1.49                                 1.67                                 1.49                                 1.42    1.67      core extracted, other blocks schematic
+detector_gain_change      %      at most 3                    0.258                                 0.14                              0.406                                0.239                                1.07                                 0.14    1.07      core extracted, other blocks schematic
+pre_out_offset            mV     at least -5, at most 5       -2.52 to 8.49 (3sigma of 30 samples)                                                                                                                                                   -2.52   8.49      core extracted, other blocks schematic
+sh_out_offset             mV     at least -10, at most 10     -1.18 to 3.94 (3sigma of 30 samples)                                                                                                                                                   -1.18   3.94      core extracted, other blocks schematic
+core_feedback_resistance  MOhm   at least 40, at most 100     69.1                                  70.6                              74.5                                 66.5                                 74.5                                 66.5    74.5      core extracted
+========================  =====  ===========================  ====================================  ================================  ===================================  ===================================  ===================================  ======  ========  ====================================================================
 
 Test mode
 ---------
@@ -73,14 +113,16 @@ leak_on      leak_en rises at once, busy stays high 2^15 clk before the first st
 
 Each rising edge of strobe injects Cinj x tp_step into in, Cinj being a MIM capacitor of about 20 fF, and its falling edge injects the opposite charge half a period later, so a burst gives one positive and one negative pulse at sh_out per strobe. With tp_step = 0.2 V the injected charge is 3.34 to 4.73 fC over the corners (row injector_charge), because the kit moves MIM capacitance per area and its edges. A tester that needs the charge to better than 20% must calibrate Cinj on an external charge. When leak_en is high the leakage emulator sources 2 x iref (1.98 to 2.09 nA over the corners and crossings) into in, as detector leakage does. The emulator is a source and not a sink because the loop can remove at most iref from in. When test_en falls, strobe and leak_en fall on the same clk edge, and busy stays high another 2^15 clk while the baseline settles. strobe and leak_en are low in reset and while test_en is low.
 
-SEQUENCER
+The sequencer is synthesisable SystemVerilog and is taken through the stock OpenROAD flow on sky130_fd_sc_hd by flow/run.sh with a 10 MHz clock, input and output delays of 20 ns, the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, and a 5% derate (flow bench, 2026-12-23). It routes with no violation in 88 um x 88 um (325 cells with taps, 52 flip-flops, 42.7% utilisation), with a worst setup slack of 77.3 ns at the slow corner and a worst hold slack of 0.13 ns at the fast corner. The setup slack is set by the 20 ns input budget of rst_n's recovery check, not by the logic. Its Icarus self-test passes a reset test with no unknown output, and the sequencer bench around the model (931 checks, no failure) drives it into the channel model: every burst_count at burst_gap 0 and gaps 1, 5 and 15, the count, spacing and height of the sh_out pulses, tp_step of 0.1, 0.2 and 0.4 V, leak_on with pre_out back within 10 mV at the end of each wait, and a reset in the middle of a burst.
+
+With leak_on set, the whole channel (make leak-on, extracted core, 2026-12-23) leaves pre_out 0.46 mV (tt) and 0.51 mV (ss_hot) from its baseline at the end of the wait, and 0.03 mV or less when busy falls after leak_en has fallen. The pulses of a burst under the emulated leakage are within 0.02% of those without it (37.1 mV at tt, 38.8 mV at ss_hot for tp_step = 0.2 V).
 
 Power-up and overload
 ---------------------
 
 From a dead supply ramped to its level, the bias block starts in 5.2 to 6.4 us (row bias_startup) and pre_out settles within 10 mV of its operating point in 7.0 to 10.3 ms with 0 or 2 nA of leakage, and also after a 10 ms power cycle from the running state (row baseline_startup). A start-up device of the resistance circuit forces current into its cascode bias while that bias is in its zero-current state and is off in operation. During the first milliseconds the sequencer's post-reset wait holds busy high, but a tester that powers up the macro must wait 10.3 ms before it trusts the baseline.
 
-After 100 fC through 100 fF with a 1 ns edge, pre_out falls by 341 mV at tt and 350 mV at ss_cold, returns at iref/Cf and overshoots while the Cp integrator unwinds, and stays within 1 mV of its level after 1.05 ms (tt) and 1.10 ms (ss_cold). sh_out rises by 703 and 713 mV and recovers within 1 mV after 136 and 150 us (make overload, schematic of the core, 2026-12-23). The model gives the records of LINEARITY_REF.
+After 100 fC through 100 fF with a 1 ns edge, pre_out falls by 341 mV at tt and 350 mV at ss_cold, returns at iref/Cf and overshoots while the Cp integrator unwinds, and stays within 1 mV of its level after 1.05 ms (tt) and 1.10 ms (ss_cold). sh_out rises by 703 and 713 mV and recovers within 1 mV after 136 and 150 us (make overload, schematic of the core, 2026-12-23). The model, fitted at each corner (make linearity, 2026-12-23), recovers from 100 fC in 1.01 to 1.28 ms on pre_out and 119 to 148 us on sh_out, and its gain rises by 2.1 to 2.6% from 1 fC to 30 fC as the sensing pair saturates, with an INL of 0.28 to 0.36% over 0.5 to 30 fC. Fifty 4 fC charges at 50 kHz leave the last pulse 5 to 10% below the first, because each starts on the undershoot of those before it.
 
 Corners, crossings and mismatch
 -------------------------------
@@ -96,7 +138,19 @@ model/channel_model.sv is a real-number SystemVerilog model of the channel that 
 
 The model bench fits the parameters at each corner from block runs of that corner: the ac transimpedance of the drawn core with its bias from the bench (Rf, Cf with the loop-gain error, gm2/Cp and the closed-loop pole), its large-signal recovery after 40 fC and 100 fC (the pair's saturation current and the lowest pre_out), and the ac response of the shaper with its bias from the bench (gain, the two time constants and the delay). It then compares the model with a 4 fC run of the whole channel and gives the model exactly the charge that this run injects. The parameters at each corner are the model bench's figures in the table above (rf_mohm to shaper_delay_ns in build/signoff/channel/spec/values.csv), and model_parameters.txt in its run folder holds them for a simulation. The defaults in the model are the fit at tt.
 
-MODEL
+The fitted parameters of the sign-off run of 2026-12-23, printed by ``python3 doc/results_table.py --model`` from the model bench's run folders, are:
+
+===================  =========  =======  =============  ================  =================  ==================  ===========  =======  =======  ==========
+Corner               Rf (MOhm)  Cf (pF)  gm2/Cp (1/ms)  preamp pole (ns)  pair current (nA)  lowest pre_out (V)  shaper gain  CR (us)  RC (us)  delay (ns)
+===================  =========  =======  =============  ================  =================  ==================  ===========  =======  =======  ==========
+tt                   69.2       0.2076   2.65           36.25             0.9428             0.3665              -5.55        0.9791   0.9791   22.51
+ss_cold              70.67      0.2355   2.35           31.28             0.844              0.3864              -5.561       1.194    1.194    24.15
+ss_hot               74.6       0.2356   2.169          37.94             0.9332             0.4179              -5.568       1.24     1.24     25.87
+ff_cold              66.62      0.182    3.215          36.21             0.9396             0.3192              -5.529       0.7546   0.7546   19.89
+ss_hot_passives_low  74.74      0.1814   2.725          44.23             0.9919             0.3459              -5.563       0.7334   0.7334   21.17
+===================  =========  =======  =============  ================  =================  ==================  ===========  =======  =======  ==========
+
+At every corner the model's 4 fC peak is within 1.03% of the transistors' and its INL from 0.5 to 8 fC is at most 0.12%. The transimpedance fit follows the extracted core within 1.5 to 1.8% rms from 100 Hz to 2 MHz and the shaper fit within 0.2% of its peak. The bias block and the top-level wiring are not part of the block runs, so a slip there shows in the agreement: with vbl and vin_ref swapped at the core's instance the model misses the transistors by 549% at tt (planted fault core_references_swapped).
 
 Curves
 ------

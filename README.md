@@ -22,6 +22,50 @@ alybaseline-frontend is a DC-coupled charge-sensitive channel for a radiation-de
 
 The core (preamplifier, resistance circuit and Cf) is drawn in Magic and every figure of the channel below is simulated on its extracted netlist. The bias block, the shaper and the injector are simulated from their schematics.
 
+## Results
+
+The table below was printed by `python3 doc/results_table.py` from the runs of `signoff run signoff/channel.toml` (SIGNOFF OPEN, open only on pre_out_offset, which signoff/pending lists) and `signoff run signoff/core.toml` (SIGNOFF PASS) of 2026-12-23 in CI's clean clone. In every row of the channel the core is its extracted netlist (Magic, capacitance only) and the bias block, shaper and injector are their schematics. The rows shaper_inl and model_agreement come from the real-number model, fitted at that corner from block runs of the extracted core and the shaper and compared with a 4 fC run of the whole channel; the sequencer rows come from its RTL in Icarus and from the routed sequencer in OpenSTA. The rows up to sequencer_hold_slack and core_feedback_resistance hold locked limits of the specification; the rows from input_node_level to sh_out_offset are the project's own. A figure over mismatch stands in the column of the corner where it runs.
+
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_passives_low | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| enc | e rms | at most 500 | 332 | 327 | 366 | 307 | 348 | core extracted, other blocks schematic |
+| enc_stretch (stretch) | e rms | at most 350 | 332 | 327 | 366 | 307 | 348 | core extracted, other blocks schematic |
+| baseline_shift | mV | at most 10 | 0.389 | 0.29 | 0.364 | 0.478 | 0.846 | core extracted, other blocks schematic |
+| feedback_resistance | MOhm | at least 40, at most 100 | 74 | 74 | 79.2 | 71.8 | 79.5 | core extracted, other blocks schematic |
+| resistance_mismatch |  | at most 0.08 | 0.0178 (sigma/mean of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
+| shaper_inl | % | at most 1 | 0.0976 | 0.0959 | 0.0724 | 0.118 | 0.0806 | model fitted from block runs, core extracted, other blocks schematic |
+| preamp_phase_margin | deg | at least 55 | 69.9 | 68.7 | 69.8 | 70.3 | 72.4 | core extracted, other blocks schematic |
+| supply_power | mW | at most 1 | 0.927 |  |  |  |  | core extracted, other blocks schematic |
+| pulse_peak_time_typical | us | at least 0.95, at most 1.05 | 1.01 |  |  |  |  | core extracted, other blocks schematic |
+| pulse_peak_time | us | at least 0.65, at most 1.35 | 1.01 | 1.23 | 1.27 | 0.782 | 0.765 | core extracted, other blocks schematic |
+| shaper_phase_margin | deg | at least 55 | 63.9 | 61.4 | 65.8 | 65.1 | 67.7 | core extracted, other blocks schematic |
+| leakage_loop_damping |  | at least 1 | 1.38 | 1.33 | 1.39 | 1.36 | 1.42 | core extracted, other blocks schematic |
+| bias_startup | us | at most 20 | 5.78 | 6.3 | 6.35 | 5.16 | 5.37 | core extracted, other blocks schematic |
+| baseline_startup | ms | at most 20 | 7.84 to 9.17 (ileak=0 and ileak=2n) | 9 to 10.3 (ileak=0 and ileak=2n) | 7.48 to 8.31 (ileak=0 and ileak=2n) | 8.12 to 9.68 (ileak=0 and ileak=2n) | 7.04 to 8.35 (ileak=0 and ileak=2n) | core extracted, other blocks schematic |
+| model_agreement | % | at most 5 | 0.1 | 0.0316 | 0.0768 | 0.216 | 1.03 | model fitted from block runs, core extracted, other blocks schematic |
+| sequencer_bench |  | at most 0 | 0 |  |  |  |  | RTL in Icarus |
+| sequencer_reset |  | at most 0 | 0 |  |  |  |  | RTL in Icarus |
+| sequencer_route |  | at most 0 | 0 |  |  |  |  | routed sequencer in OpenSTA |
+| sequencer_setup_slack | ns | at least 0 | 77.3 |  |  |  |  | routed sequencer in OpenSTA |
+| sequencer_hold_slack | ns | at least 0 | 0.134 |  |  |  |  | routed sequencer in OpenSTA |
+| input_node_level | V | at least 0.27, at most 0.35 | 0.307 | 0.299 | 0.296 | 0.318 | 0.304 | core extracted, other blocks schematic |
+| tail_headroom | V | at least 0.2 | 0.436 | 0.316 | 0.418 | 0.476 | 0.388 | core extracted, other blocks schematic |
+| m4_headroom | V | at least 0.15 | 0.351 | 0.231 | 0.356 | 0.373 | 0.341 | core extracted, other blocks schematic |
+| cp_rule |  | at least 1 | 1.32 | 1.24 | 1.45 | 1.24 | 1.49 | core extracted, other blocks schematic |
+| baseline_shift_mismatch | mV | at most 10 |  | 0.252 to 0.888 (30 samples) |  |  |  | core extracted, other blocks schematic |
+| saturation_margin | V | at least 0 | 0.0581 | 0.0615 | 0.0625 | 0.0545 | 0.0591 | core extracted, other blocks schematic |
+| saturation_margin_low | V | at least 0 | 0.0559 | 0.0606 | 0.0608 | 0.0518 | 0.0557 | core extracted, other blocks schematic |
+| test_charge | fC | at least 3.4, at most 4.6 | 3.94 | 4.13 | 4.13 | 3.75 | 3.71 | core extracted, other blocks schematic |
+| injector_charge | fC | at least 3.2, at most 4.8 | 3.99 | 4.73 | 4.73 | 3.34 | 3.34 | core extracted, other blocks schematic |
+| leakage_emulator_on | nA | at least 1.6, at most 2.4 | 2.04 | 1.99 | 2.05 | 2.05 | 2.05 | core extracted, other blocks schematic |
+| leakage_emulator_off | pA | at most 50 | 1.54 | 1.42 | 1.49 | 1.67 | 1.49 | core extracted, other blocks schematic |
+| detector_gain_change | % | at most 3 | 0.258 | 0.14 | 0.406 | 0.239 | 1.07 | core extracted, other blocks schematic |
+| pre_out_offset | mV | at least -5, at most 5 | -2.52 to 8.49 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
+| sh_out_offset | mV | at least -10, at most 10 | -1.18 to 3.94 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
+| core_feedback_resistance | MOhm | at least 40, at most 100 | 69.1 | 70.6 | 74.5 | 66.5 | 74.5 | core extracted |
+
+Missed, as listed in signoff/pending: pre_out_offset (-2.5 to 8.5 mV against the project's own 5 mV, out of reach after three attempts recorded in doc/design_notes.rst) and the stretch goal of 350 e (366 e at ss_hot). The datasheet, doc/datasheet.rst, gives every row with its least and greatest figure, the model's parameters at each corner, the test mode and the main curves.
+
 ## Blocks
 
 | Block | Source | Contents |
@@ -35,7 +79,8 @@ The core (preamplifier, resistance circuit and Cf) is drawn in Magic and every f
 | shaper | spice/shaper.spice | follower, amplifier, Cd 5.9 pF and Rd 160 kOhm, Rs and Cs of the CR-RC network, output isolation of 3 kOhm |
 | injector | xschem/injector.sch | Cinj switched by transmission gates, leakage emulator of two mirror units steered into the input or to vss |
 | channel | spice/channel.spice | the analog macro: core, bias, shaper, injector |
-| test_sequencer | rtl/test_sequencer.sv | burst and leakage-emulator sequencer |
+| test_sequencer | rtl/test_sequencer.sv | burst and leakage-emulator sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd by flow/run.sh |
+| model | model/channel_model.sv | real-number model of the preamplifier, the resistance circuit with its large-signal limits and the shaper, fitted at each corner from block runs by the model bench (benches/model_bench.py, model/fit.py) |
 
 ## Ports
 
@@ -55,50 +100,6 @@ The core (preamplifier, resistance circuit and Cf) is drawn in Magic and every f
 | busy | digital out | a burst or a settling wait is in progress |
 
 The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles. From a dead supply, and after a power cycle of 10 ms, pre_out settles to within 10 mV of its baseline in 7.0 to 10.3 ms at the five corners (row baseline_startup, signoff run of 2026-12-23).
-
-## Results
-
-The table below was printed by `python3 doc/results_table.py` from the runs of `signoff run signoff/channel.toml` (SIGNOFF OPEN, every failure listed in signoff/pending) and `signoff run signoff/core.toml` (SIGNOFF PASS) on 2026-12-23. In every row of the channel the core is its extracted netlist (Magic, capacitance only) and the bias block, shaper and injector are their schematics. The rows up to sequencer_hold_slack and core_feedback_resistance hold locked limits of the specification; the rows from input_node_level to sh_out_offset are the project's own. A figure over mismatch stands in the column of the corner where it runs.
-
-| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_passives_low | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| enc | e rms | at most 500 | 332 | 327 | 366 | 307 | 348 | core extracted, other blocks schematic |
-| enc_stretch (stretch) | e rms | at most 350 | 332 | 327 | 366 | 307 | 348 | core extracted, other blocks schematic |
-| baseline_shift | mV | at most 10 | 0.389 | 0.29 | 0.364 | 0.478 | 0.846 | core extracted, other blocks schematic |
-| feedback_resistance | MOhm | at least 40, at most 100 | 74 | 74 | 79.2 | 71.8 | 79.5 | core extracted, other blocks schematic |
-| resistance_mismatch |  | at most 0.08 | 0.0178 (sigma/mean of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
-| shaper_inl | % | at most 1 | not measured |  |  |  |  | not built yet |
-| preamp_phase_margin | deg | at least 55 | 69.9 | 68.7 | 69.8 | 70.3 | 72.4 | core extracted, other blocks schematic |
-| supply_power | mW | at most 1 | 0.927 |  |  |  |  | core extracted, other blocks schematic |
-| pulse_peak_time_typical | us | at least 0.95, at most 1.05 | 1.01 |  |  |  |  | core extracted, other blocks schematic |
-| pulse_peak_time | us | at least 0.65, at most 1.35 | 1.01 | 1.23 | 1.27 | 0.782 | 0.765 | core extracted, other blocks schematic |
-| shaper_phase_margin | deg | at least 55 | 63.9 | 61.4 | 65.8 | 65.1 | 67.7 | core extracted, other blocks schematic |
-| leakage_loop_damping |  | at least 1 | 1.38 | 1.33 | 1.39 | 1.36 | 1.42 | core extracted, other blocks schematic |
-| bias_startup | us | at most 20 | 5.78 | 6.3 | 6.35 | 5.16 | 5.37 | core extracted, other blocks schematic |
-| baseline_startup | ms | at most 20 | 7.84 to 9.17 (ileak=0 and ileak=2n) | 9 to 10.3 (ileak=0 and ileak=2n) | 7.48 to 8.31 (ileak=0 and ileak=2n) | 8.12 to 9.68 (ileak=0 and ileak=2n) | 7.04 to 8.35 (ileak=0 and ileak=2n) | core extracted, other blocks schematic |
-| model_agreement | % | at most 5 | not measured |  |  |  |  | not built yet |
-| sequencer_bench |  | at most 0 | not measured |  |  |  |  | not built yet |
-| sequencer_reset |  | at most 0 | 0 |  |  |  |  | RTL in Icarus |
-| sequencer_route |  | at most 0 | not measured |  |  |  |  | not built yet |
-| sequencer_setup_slack | ns | at least 0 | not measured |  |  |  |  | not built yet |
-| sequencer_hold_slack | ns | at least 0 | not measured |  |  |  |  | not built yet |
-| input_node_level | V | at least 0.27, at most 0.35 | 0.307 | 0.299 | 0.296 | 0.318 | 0.304 | core extracted, other blocks schematic |
-| tail_headroom | V | at least 0.2 | 0.436 | 0.316 | 0.418 | 0.476 | 0.388 | core extracted, other blocks schematic |
-| m4_headroom | V | at least 0.15 | 0.351 | 0.231 | 0.356 | 0.373 | 0.341 | core extracted, other blocks schematic |
-| cp_rule |  | at least 1 | 1.32 | 1.24 | 1.45 | 1.24 | 1.49 | core extracted, other blocks schematic |
-| baseline_shift_mismatch | mV | at most 10 |  | 0.252 to 0.888 (30 samples) |  |  |  | core extracted, other blocks schematic |
-| saturation_margin | V | at least 0 | 0.0581 | 0.0615 | 0.0625 | 0.0545 | 0.0591 | core extracted, other blocks schematic |
-| saturation_margin_low | V | at least 0 | 0.0559 | 0.0606 | 0.0608 | 0.0518 | 0.0557 | core extracted, other blocks schematic |
-| test_charge | fC | at least 3.4, at most 4.6 | 3.94 | 4.13 | 4.13 | 3.75 | 3.71 | core extracted, other blocks schematic |
-| injector_charge | fC | at least 3.2, at most 4.8 | 3.99 | 4.73 | 4.73 | 3.34 | 3.34 | core extracted, other blocks schematic |
-| leakage_emulator_on | nA | at least 1.6, at most 2.4 | 2.04 | 1.99 | 2.05 | 2.05 | 2.05 | core extracted, other blocks schematic |
-| leakage_emulator_off | pA | at most 50 | 1.54 | 1.42 | 1.49 | 1.67 | 1.49 | core extracted, other blocks schematic |
-| detector_gain_change | % | at most 3 | 0.258 | 0.14 | 0.406 | 0.239 | 1.07 | core extracted, other blocks schematic |
-| pre_out_offset | mV | at least -5, at most 5 | -2.52 to 8.49 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
-| sh_out_offset | mV | at least -10, at most 10 | -1.18 to 3.94 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
-| core_feedback_resistance | MOhm | at least 40, at most 100 | 69.1 | 70.6 | 74.5 | 66.5 | 74.5 | core extracted |
-
-Missed and open, as listed in signoff/pending: pre_out_offset (-2.5 to 8.5 mV against 5 mV, after three recorded attempts), the stretch goal of 350 e (366 e at ss_hot), and the parts not built yet: the real-number model with shaper_inl and model_agreement, the sequencer's bench around the model, its OpenROAD flow, the circuit fault that moves a figure of the model, the run with leak_on set, and the datasheet.
 
 ## Sign-off
 
@@ -131,6 +132,7 @@ Records outside CI, which gate nothing and are kept in doc/design_notes.rst with
     make crossings    each block's shortest bench at the crossings of process with supply, temperature and passives
     make layout-png   the picture of the drawn core, doc/core_layout.png, from its GDS
     make leak-on      the whole channel with leak_on set at tt and ss_hot, pre_out through the leakage wait and after it, the pulse heights, the edges of leak_en and busy
+    make linearity    the model, fitted at each corner, from 0.5 to 30 fC, after leakage steps to 2.5 nA, after 100 fC and with 4 fC at 50 kHz
 
 The datasheet plots in doc/ are drawn by `make plots` from runs that it starts, with the core extracted. The benches plot_pulses, plot_zt and plot_enc in signoff/channel.toml serve the plots alone and gate nothing, and the leakage-step plot reuses the baseline bench. The target installs matplotlib into a virtual environment under build/ and runs doc/plots.py, which stops with an error if a run fails or a data file is missing or unreadable. doc/plots.txt lists the bench, corners and date of the runs behind each plot. The picture of the core is left to `make layout-png`.
 
@@ -143,4 +145,4 @@ The datasheet plots in doc/ are drawn by `make plots` from runs that it starts, 
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the plan and of the landed channel with the case, fix and covering run of each finding; doc/design_notes.rst the failures met in design with their causes and fixes, the attempts at the rows still missed, and the records of the crossings and overload runs.
+doc/datasheet.rst is the reference manual of the macro: ports and loads, the electrical characteristics at every corner, the test mode, power-up and overload, the model and the main curves. doc/design_review.rst holds the reviews of the plan and of the landed channel with the case, fix and covering run of each finding; doc/design_notes.rst the failures met in design with their causes and fixes, the attempts at the rows still missed, and the records of the crossings, overload, leak_on and model runs.
