@@ -35,11 +35,7 @@ module linearity_bench;
       real sh_out;
       real top = -1.0;
 
-      channel_model #(
-          .STEP_NS(STEP_NS), .RF(RF), .CF(CF), .LOOP_ZERO(LOOP_ZERO), .TAU_PRE(TAU_PRE),
-          .IREF(IREF), .PRE_BASE(PRE_BASE), .PRE_MIN(PRE_MIN), .SHAPER_GAIN(SHAPER_GAIN),
-          .TAU_DIFF(TAU_DIFF), .TAU_INT(TAU_INT), .SHAPER_DELAY(SHAPER_DELAY), .SH_BASE(SH_BASE)
-      ) channel (
+      channel_model #(`FITTED_PARAMETERS) channel (
           .strobe(1'b0), .leak_en(1'b0), .tp_step(0.0), .i_in(i_in),
           .pre_out(pre_out), .sh_out(sh_out)
       );
@@ -72,11 +68,7 @@ module linearity_bench;
       real settled_ns = -1.0;
       integer edge_step;
 
-      channel_model #(
-          .STEP_NS(STEP_NS), .RF(RF), .CF(CF), .LOOP_ZERO(LOOP_ZERO), .TAU_PRE(TAU_PRE),
-          .IREF(IREF), .PRE_BASE(PRE_BASE), .PRE_MIN(PRE_MIN), .SHAPER_GAIN(SHAPER_GAIN),
-          .TAU_DIFF(TAU_DIFF), .TAU_INT(TAU_INT), .SHAPER_DELAY(SHAPER_DELAY), .SH_BASE(SH_BASE)
-      ) channel (
+      channel_model #(`FITTED_PARAMETERS) channel (
           .strobe(1'b0), .leak_en(1'b0), .tp_step(0.0), .i_in(i_in),
           .pre_out(pre_out), .sh_out(sh_out)
       );
@@ -115,11 +107,7 @@ module linearity_bench;
   real pre_recovered_ns = -1.0;
   real sh_recovered_ns = -1.0;
 
-  channel_model #(
-      .STEP_NS(STEP_NS), .RF(RF), .CF(CF), .LOOP_ZERO(LOOP_ZERO), .TAU_PRE(TAU_PRE),
-      .IREF(IREF), .PRE_BASE(PRE_BASE), .PRE_MIN(PRE_MIN), .SHAPER_GAIN(SHAPER_GAIN),
-      .TAU_DIFF(TAU_DIFF), .TAU_INT(TAU_INT), .SHAPER_DELAY(SHAPER_DELAY), .SH_BASE(SH_BASE)
-  ) overload (
+  channel_model #(`FITTED_PARAMETERS) overload (
       .strobe(1'b0), .leak_en(1'b0), .tp_step(0.0), .i_in(overload_in),
       .pre_out(overload_pre), .sh_out(overload_sh)
   );
@@ -152,11 +140,7 @@ module linearity_bench;
   real train_base_last = 0.0;
   integer pulse;
 
-  channel_model #(
-      .STEP_NS(STEP_NS), .RF(RF), .CF(CF), .LOOP_ZERO(LOOP_ZERO), .TAU_PRE(TAU_PRE),
-      .IREF(IREF), .PRE_BASE(PRE_BASE), .PRE_MIN(PRE_MIN), .SHAPER_GAIN(SHAPER_GAIN),
-      .TAU_DIFF(TAU_DIFF), .TAU_INT(TAU_INT), .SHAPER_DELAY(SHAPER_DELAY), .SH_BASE(SH_BASE)
-  ) train (
+  channel_model #(`FITTED_PARAMETERS) train (
       .strobe(1'b0), .leak_en(1'b0), .tp_step(0.0), .i_in(train_in),
       .pre_out(train_pre), .sh_out(train_sh)
   );

@@ -27,11 +27,7 @@ module model_bench;
       real sh_out;
       real top = -1.0;
 
-      channel_model #(
-          .STEP_NS(STEP_NS), .RF(RF), .CF(CF), .LOOP_ZERO(LOOP_ZERO), .TAU_PRE(TAU_PRE),
-          .IREF(IREF), .PRE_BASE(PRE_BASE), .PRE_MIN(PRE_MIN), .SHAPER_GAIN(SHAPER_GAIN),
-          .TAU_DIFF(TAU_DIFF), .TAU_INT(TAU_INT), .SHAPER_DELAY(SHAPER_DELAY), .SH_BASE(SH_BASE)
-      ) channel (
+      channel_model #(`FITTED_PARAMETERS) channel (
           .strobe(1'b0), .leak_en(1'b0), .tp_step(0.0), .i_in(i_in),
           .pre_out(pre_out), .sh_out(sh_out)
       );
