@@ -136,7 +136,7 @@ Real-number model
 
 model/channel_model.sv is a real-number SystemVerilog model of the channel that Icarus runs at a fixed step of 5 ns. It integrates the large-signal equations: the sensing pair M5/M6 as a weak-inversion pair, I5 = 2 iref / (1 + exp((v - vbl)/(n UT))) with n UT = Rf iref / 2, the charge balance Cf dv/dt = -(i_in + I6 - I8) at the input, the Cp integrator on the normalised M8 gate u, du/dt = (gm2/Cp)(I5 - iref)/iref with I8 = iref exp(u), the settling aid that adds iref into Cp while pre_out is more than 0.3 V below vbl, the limit of pre_out, the preamplifier's closed-loop pole, and the shaper as a CR and an RC section with the amplifier's delay. For small signals it reduces to V/I = -sRf/(s²CfRf + s + gm2/Cp). Its inputs are strobe, leak_en, tp_step and the detector current i_in, and its outputs pre_out and sh_out.
 
-The model bench fits the parameters at each corner from block runs of that corner: the ac transimpedance of the drawn core with its bias from the bench (Rf, Cf with the loop-gain error, gm2/Cp and the closed-loop pole), its large-signal recovery after 40 fC and 100 fC (the pair's saturation current and the lowest pre_out), and the ac response of the shaper with its bias from the bench (gain, the two time constants and the delay). It then compares the model with a 4 fC run of the whole channel and gives the model exactly the charge that this run injects. The parameters at each corner are the model bench's figures in the table above (rf_mohm to shaper_delay_ns in build/signoff/channel/spec/values.csv), and model_parameters.txt in its run folder holds them for a simulation. The defaults in the model are the fit at tt.
+The model bench fits the parameters at each corner from block runs of that corner: the ac transimpedance of the drawn core with its bias from the bench (Rf, Cf with the loop-gain error, gm2/Cp and the closed-loop pole), its large-signal recovery after 40 fC and 100 fC (the pair's saturation current and the lowest pre_out), and the ac response of the shaper with its bias from the bench (gain, the two time constants and the delay). It then compares the model with a 4 fC run of the whole channel and gives the model exactly the charge that this run injects. The bench writes the parameters into model_parameters.txt in its run folder (build/signoff/channel/spec/model/CORNER/), from which a simulation can take them as overrides of the model's parameters. The defaults in the model are the fit at tt.
 
 The fitted parameters of the sign-off run of 2026-12-23, printed by ``python3 doc/results_table.py --model`` from the model bench's run folders, are:
 
