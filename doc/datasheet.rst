@@ -49,9 +49,9 @@ busy                 output     high while a burst or a settling wait is in prog
 Operation
 ---------
 
-A charge Q that flows into in moves pre_out down by Q/Cf (4.8 mV/fC at tt with the port load) within about 0.1 us. The resistance circuit then discharges Cf with an effective resistance Rf of about 70 MOhm, so pre_out returns to vbl with a time constant near 14 us, and the leakage loop pulls the small undershoot back over a few milliseconds. The shaper turns the step into a pulse at sh_out that peaks 1.0 us after the charge at about 9.3 mV/fC at tt and swings about 12% of its peak below the baseline. Detector leakage up to 2 nA is taken out of in by M8 of the resistance circuit, whose gate the loop sets on Cp. After the leakage steps from 0 to 2 nA, pre_out saturates for about 0.3 ms, overshoots once and is back within 1 mV of its baseline in under 1 ms.
+A charge Q that flows into in moves pre_out down by Q/Cf (4.8 mV/fC at tt with the port load, from the model bench's fit of Cf in the sign-off run of 2026-12-23) within about 0.1 us. The resistance circuit then discharges Cf with an effective resistance Rf of about 70 MOhm, so pre_out returns to vbl with a time constant near 14 us, and the leakage loop pulls the small undershoot back over a few milliseconds. The shaper turns the step into a pulse at sh_out that peaks 1.0 us after the charge at about 9.3 mV/fC at tt and swings about 12% of its peak below the baseline (plot_pulses, 2026-12-23). Detector leakage up to 2 nA is taken out of in by M8 of the resistance circuit, whose gate the loop sets on Cp. After the leakage steps from 0 to 2 nA, pre_out saturates for about 0.3 ms, overshoots once and is back within 1 mV of its baseline in under 1 ms (baseline bench at tt, ss_hot and ss_cold, 2026-12-23).
 
-The peak of the small-signal transimpedance equals Rf. The loop can take at most iref more than the leakage out of in, so pre_out saturates low for a charge above about 60 fC and recovers at iref/Cf, about 5 mV/us. A charge of the other sign (out of in) is discharged in the same way.
+The peak of the small-signal transimpedance equals Rf. The loop can take at most iref more than the leakage out of in, so pre_out recovers from a large charge at about iref/Cf, 5 mV/us, and saturates low, 280 to 375 mV below its baseline, for a charge above about 60 fC (model bench's large-signal runs and make linearity, 2026-12-23). A charge of the other sign (out of in) is discharged in the same way.
 
 Electrical characteristics
 --------------------------

@@ -15,6 +15,11 @@ import os
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.fit import FitError  # noqa: E402
+from model.icarus import read_parameters  # noqa: E402
+
 CORNERS = ('tt', 'ss_cold', 'ss_hot', 'ff_cold', 'ss_hot_passives_low')
 CONFIGS = (('channel', 'core extracted, other blocks schematic'), ('core', 'core extracted'))
 
@@ -138,14 +143,10 @@ def main_model():
         path = os.path.join('build', 'signoff', 'channel', 'spec', 'model', corner, 'model_parameters.txt')
         if not os.path.exists(path):
             sys.exit(f'results_table: {path} is missing; run signoff run signoff/channel.toml first')
-        parameters = {}
-        with open(path) as handle:
-            for line in handle:
-                try:
-                    name, value = line.split()
-                    parameters[name] = float(value)
-                except ValueError:
-                    sys.exit(f'results_table: unreadable line in {path}: {line.strip()}')
+        try:
+            parameters = read_parameters(path)
+        except FitError as error:
+            sys.exit(f'results_table: {error}')
         try:
             rows.append([corner] + [f'{parameters[name] * scale:.4g}' for name, _, scale in MODEL_COLUMNS])
         except KeyError as missing:
