@@ -43,9 +43,8 @@ module test_sequencer (
   assign half_period = {gap_units, 9'd0};
   assign last_phase  = 14'(period - 15'd1);
 
-  // The outputs are gated with test_en_meta, the level that test_en_sync takes at
-  // this edge, so they fall on the same edge as test_en_sync. Like test_en_sync,
-  // these flops sample test_en_meta after it has had a whole clk period to resolve.
+  // test_en is read from the second synchroniser stage only, so no flop but
+  // test_en_sync ever samples the stage that can go metastable
   logic rise;
   logic low;
   logic settle_done;
@@ -53,7 +52,7 @@ module test_sequencer (
   logic enter_burst;
 
   assign rise        = test_en_sync & ~test_en_last;
-  assign low         = ~test_en_meta;
+  assign low         = ~test_en_sync;
   assign settle_done = (state == Settle) && (settle_count == 15'h7fff);
   assign start       = !low && pending && ((state == Idle) || (settle_done && !settle_to_burst));
   assign enter_burst = !low && ((start && !leak_hold) || (settle_done && settle_to_burst));

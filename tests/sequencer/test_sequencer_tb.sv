@@ -55,6 +55,8 @@ module test_sequencer_tb;
   logic strobe_was = 1'b0;
   logic leak_was = 1'b0;
   logic busy_was = 1'b0;
+  logic sync_was = 1'b1;
+  int early_reads = 0;
 
   always @(posedge clk) cycle <= cycle + 1;
 
@@ -67,7 +69,11 @@ module test_sequencer_tb;
         unknown_cycles++;
         if (unknown_cycles <= 5) $display("unknown output at cycle %0d: %b%b%b", cycle, strobe, leak_en, busy);
       end
-      if (!dut.test_en_sync && (strobe || leak_en)) gated_misses++;
+      // the outputs answer test_en_sync one clk after it falls, and never the first stage
+      if (!dut.test_en_sync && !sync_was && (strobe || leak_en)) gated_misses++;
+      // an output that falls on the same edge as test_en_sync was decided from test_en_meta
+      if (sync_was && !dut.test_en_sync && ((leak_was && !leak_en) || (strobe_was && !strobe)))
+        early_reads++;
       if (strobe && !strobe_was) strobe_rise.push_back(cycle);
       if (!strobe && strobe_was) strobe_fall.push_back(cycle);
       if (leak_en && !leak_was) leak_rise.push_back(cycle);
@@ -77,6 +83,7 @@ module test_sequencer_tb;
       strobe_was = strobe;
       leak_was = leak_en;
       busy_was = busy;
+      sync_was = dut.test_en_sync;
     end
   end
 
@@ -279,7 +286,9 @@ module test_sequencer_tb;
 
     check(unknown_cycles == 0, $sformatf("outputs known on every clock (%0d unknown)", unknown_cycles));
     check(gated_misses == 0,
-          $sformatf("strobe and leak_en low while test_en_sync is low (%0d misses)", gated_misses));
+          $sformatf("strobe and leak_en low from the clk after test_en_sync falls (%0d misses)", gated_misses));
+    check(early_reads == 0,
+          $sformatf("no output moves on the first synchroniser stage (%0d moves)", early_reads));
 
     if (failed != 0) $fatal(0);
     $finish;
