@@ -35,8 +35,10 @@ def run_deck(name, folder, header, netlist):
         handle.write('\n'.join(deck) + '\n')
     log = os.path.join(folder, name + '.log')
     with open(log, 'w') as output:
+        # nested includes name $ROOT too, which ngspice reads from the environment
         status = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, timeout=1200).returncode
+                                stderr=subprocess.STDOUT, timeout=1200,
+                                env=dict(os.environ, ROOT=ROOT)).returncode
     with open(log) as handle:
         text = handle.read()
     failed = [line for line in text.splitlines()
@@ -51,7 +53,7 @@ def complex_columns(data, first):
 
 
 def fit_corner(folder, header, netlist):
-    # core with its bias from the bench: pre_out / i_in, then the pair's saturation current and the lowest pre_out
+    # core with its bias from the bias block: pre_out / i_in, then the pair's saturation current and the lowest pre_out
     core_log = run_deck('model_core_ac', folder, header, netlist)
     pre_base = fit.read_op(core_log, ('pre_base_v',))['pre_base_v']
     ac = fit.read_columns(os.path.join(folder, 'model_core_ac.txt'), 3)
@@ -67,7 +69,7 @@ def fit_corner(folder, header, netlist):
         raise fit.FitError('the large-signal run ends before its overload')
     pre_min = float(np.min(level[overload]))
 
-    # shaper with its bias from the bench: sh_out / pre_out
+    # shaper with its bias from the bias block: sh_out / pre_out
     shaper_log = run_deck('model_shaper', folder, header, netlist)
     sh_base = fit.read_op(shaper_log, ('sh_base_v',))['sh_base_v']
     response = fit.read_columns(os.path.join(folder, 'model_shaper.txt'), 6)

@@ -1,5 +1,5 @@
-model fit, small-signal transimpedance of the drawn core with its bias from the bench
-.include $ROOT/benches/core_surroundings.spice
+model fit, small-signal transimpedance of the drawn core with its bias from the bias block
+.include $ROOT/benches/model_core_surroundings.spice
 
 iac 0 in dc 0 ac 1
 
