@@ -129,6 +129,16 @@ class Table(unittest.TestCase):
             plots.read_table(self.write(' time  v(pre_out)\n' + '\n'.join(rows) + '\n'), ('time', 'v(pre_out)'))
 
 
+class EncTable(unittest.TestCase):
+    def test_rows_follow_the_detectors_and_columns_the_corners(self):
+        data = {'tt': ([5.0, 10.0], [300.4, 410.6]), 'ss_hot': ([5.0, 10.0], [320.0, 450.2])}
+        text = plots.enc_table(data, 'bench plot_enc at tt, ss_hot, run 2026-12-23')
+        rows = [line.strip() for line in text.splitlines() if line.strip().startswith(('* -', '-'))]
+        self.assertEqual(rows, ['* - Detector (pF)', '- ENC at tt (e rms)', '- ENC at ss_hot (e rms)',
+                                '* - 5', '- 300', '- 320', '* - 10', '- 411', '- 450'])
+        self.assertIn('plot_enc at tt, ss_hot, run 2026-12-23', text.splitlines()[0])
+
+
 class Runs(unittest.TestCase):
     def test_missing_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
