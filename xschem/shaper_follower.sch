@@ -53,11 +53,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l25 lab=ib_filtered}
-C {lab_pin.sym} 2420 0 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 2420 -30 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 2420 30 0 1 {name=l28 lab=vss}
-T {source gate filter, 7.5 pf in accumulation (well at vss), pole near 10 khz,
-so the bias core's noise stays out of the follower} 2440 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 0 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 2420 -30 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 2420 30 0 1 {name=l28 lab=vdd}
+T {source gate filter, 8 pf in inversion, pole near 10 khz, so the bias core's noise
+stays out of the follower; on vdd, so that the gate moves with the source of MS} 2440 60 0 0 0.2 0.2 {}
 C {capa.sym} 0 260 0 0 {name=Cw1 m=1 value=40f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 230 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 0 290 0 1 {name=l10 lab=vss}
