@@ -33,6 +33,9 @@ rsh sh_out 0 1meg
 * the bias block near its running state, so that the operating point does not land on its
 * zero-current state
 .nodeset v(xch.xbias.vp)=0.6 v(xch.xbias.vn)=0.67 v(xch.vbl)=0.7 v(xch.pon)=0
+* the pseudo-resistor's filter node too, without which gmin and source stepping failed at ss_cold
+* and the operating point fell to pre_out at 0.1 V
+.nodeset v(xch.vin_ref)=0.3 v(xch.xcore.xpre_vin_f)=0.3
 
 .control
 set num_threads=1
