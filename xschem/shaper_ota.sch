@@ -68,7 +68,7 @@ C {lab_pin.sym} 420 260 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=o1}
 C {lab_pin.sym} 420 290 0 1 {name=l24 lab=tail}
 T {pair, matches M1} 440 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M3 L=1 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M3 L=1.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,10 +76,10 @@ C {lab_pin.sym} 780 260 0 0 {name=l25 lab=d1}
 C {lab_pin.sym} 820 260 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 290 0 1 {name=l28 lab=d1}
-T {mirror, four fingers of 4 um, the gate area of the former 8 um / 2 um against offset;
-a w/l of 16 keeps d1 0.33 v above the tail at ss, 70 c, low passives, where a w/l of 4
-put M1 in triode and the supply reached sh_out at -22 db} 840 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M4 L=1 W=16 nf=4 mult=1
+T {mirror, four fingers of 4 um, 1.5 um long against offset; a w/l of 10.7 keeps d1
+about 0.3 v above the tail at ss, 70 c, low passives, where a w/l of 4 put M1 in triode
+and the supply reached sh_out at -22 db} 840 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M4 L=1.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
