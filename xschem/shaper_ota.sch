@@ -77,7 +77,7 @@ C {lab_pin.sym} 820 260 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 290 0 1 {name=l28 lab=d1}
 T {mirror, four fingers of 4 um, 1.5 um long against offset; a w/l of 10.7 keeps d1
-about 0.3 v above the tail at ss, 70 c, low passives, where a w/l of 4 put M1 in triode
+0.27 v above the tail at ss, 70 c, low passives, where a w/l of 4 put M1 in triode
 and the supply reached sh_out at -22 db} 840 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M4 L=1.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
