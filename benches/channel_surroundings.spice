@@ -1,7 +1,10 @@
 * detector, reference current and port loads around the channel
 
 vdd vdd 0 {vdd}
-iref vdd iref 1n
+
+* reference current, 1 nA unless a row sets iref
+.param iref=1n
+iref vdd iref {iref}
 cdet in 0 10p
 vtp tp_drive 0 0.2
 rtp tp_drive tp_step 1k
