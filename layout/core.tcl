@@ -674,6 +674,35 @@ route m3 0.4 [list [col MAN 0] [param MAN cy] 107.0 [param MAN cy] 107.0 [param 
 stack 107.0 [param MAL cy] 1 3
 route m1 0.3 [list [col MAL 1] [param MAL cy] 107.0 [param MAL cy]]
 
+# discharge path: MOP copies the aid's sense current into nod, MOK sinks one iref of it, and
+# the rest flows in MOD and is mirrored by MON out of in
+device MOP pfet_01v8 78.0 89.5 w 1 l 2 nf 1 viagl 100
+device MON nfet_01v8 80.0 94.5 w 1 l 2 nf 1 viagl 100
+device MOD nfet_01v8 83.96 94.5 w 1 l 2 nf 1 viagl 100
+device MOK nfet_01v8 87.92 94.5 w 2 l 2 nf 1 viagl 100
+foreach name {MOP MON MOD MOK} {
+    route m1 0.3 [list [col $name 0] [param $name cy] [expr {[param $name x1] + 0.265}] [param $name cy]]
+}
+route m1 0.3 [list [expr {[param MOP x1] + 0.265}] [param MOP cy] 76.3 [param MOP cy] 76.3 98.8]
+stack [expr {[param MON x1] + 0.265}] 93.5 1 4
+route m4 0.6 [list [expr {[param MON x1] + 0.265}] 93.5 [expr {[param MON x1] + 0.265}] 91.0 98.9 91.0]
+set y_nod 97.0
+foreach {x y} [list [col MOP 1] [param MOP cy] [pad MON 0] [pady MON n] [pad MOD 0] [pady MOD n] \
+                   [col MOD 1] [param MOD cy] [col MOK 1] [param MOK cy]] {
+    via via1 $x $y
+    route m2 0.4 [list $x $y $x $y_nod]
+}
+route m2 0.4 [list [col MOP 1] $y_nod [col MOK 1] $y_nod]
+stack [col MON 1] [param MON cy] 1 4
+route m4 0.6 [list [col MON 1] [param MON cy] 83.5 [param MON cy] 83.5 110.0]
+via via1 [pad MAK 0] [pady MAK s]
+route m2 0.4 [list [pad MAK 0] [pady MAK s] [pad MAK 0] 91.5 [pad MOK 0] 91.5 [pad MOK 0] [pady MOK s]]
+via via1 [pad MOK 0] [pady MOK s]
+via via2 97.2 101.6
+route m3 0.4 [list 97.2 101.6 97.2 [pady MOP s] [pad MOP 0] [pady MOP s]]
+via via2 [pad MOP 0] [pady MOP s]
+via via1 [pad MOP 0] [pady MOP s]
+
 # iref to the mirror gates, MDC, MCL, MSU and MAK
 set bar [pady M1 n]
 rect m1 [expr {[pad M1 0] - 4.98}] [expr {$bar - 0.115}] [expr {[pad M9 0] + 4.98}] [expr {$bar + 0.115}]
