@@ -684,8 +684,13 @@ foreach name {MOP MON MOD MOK} {
     route m1 0.3 [list [col $name 0] [param $name cy] [expr {[param $name x1] + 0.265}] [param $name cy]]
 }
 route m1 0.3 [list [expr {[param MOP x1] + 0.265}] [param MOP cy] 76.3 [param MOP cy] 76.3 98.8]
-stack [expr {[param MON x1] + 0.265}] 93.5 1 4
-route m4 0.6 [list [expr {[param MON x1] + 0.265}] 93.5 [expr {[param MON x1] + 0.265}] 91.0 98.9 91.0]
+# abutted rings do not join on metal, so each goes down to the vss line on its own
+foreach name {MON MOD MOK} {
+    set x [expr {[param $name x1] + 0.265}]
+    stack $x 93.5 1 4
+    route m4 0.6 [list $x 93.5 $x 91.0]
+}
+route m4 0.6 [list [expr {[param MON x1] + 0.265}] 91.0 98.9 91.0]
 set y_nod 97.0
 foreach {x y} [list [col MOP 1] [param MOP cy] [pad MON 0] [pady MON n] [pad MOD 0] [pady MOD n] \
                    [col MOD 1] [param MOD cy] [col MOK 1] [param MOK cy]] {
