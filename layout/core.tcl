@@ -677,9 +677,9 @@ route m1 0.3 [list [col MAL 1] [param MAL cy] 107.0 [param MAL cy]]
 # discharge path: MOP copies the aid's sense current into nod, MOK sinks one iref of it, and
 # the rest flows in MOD and is mirrored by MON out of in
 device MOP pfet_01v8 78.0 89.5 w 1 l 2 nf 1 viagl 100
-device MON nfet_01v8 80.0 94.5 w 1 l 2 nf 1 viagl 100
+device MON nfet_01v8 80.0 94.5 w 2 l 1 nf 1 viagl 100
 device MOD nfet_01v8 83.96 94.5 w 1 l 2 nf 1 viagl 100
-device MOK nfet_01v8 87.92 94.5 w 2 l 2 nf 1 viagl 100
+device MOK nfet_01v8 87.92 94.5 w 1 l 2 nf 1 viagl 100
 foreach name {MOP MON MOD MOK} {
     route m1 0.3 [list [col $name 0] [param $name cy] [expr {[param $name x1] + 0.265}] [param $name cy]]
 }
@@ -692,11 +692,15 @@ foreach name {MON MOD MOK} {
 }
 route m4 0.6 [list [expr {[param MON x1] + 0.265}] 91.0 98.9 91.0]
 set y_nod 97.0
-foreach {x y} [list [col MOP 1] [param MOP cy] [pad MON 0] [pady MON n] [pad MOD 0] [pady MOD n] \
-                   [col MOD 1] [param MOD cy] [col MOK 1] [param MOK cy]] {
+foreach {x y} [list [pad MON 0] [pady MON n] [pad MOD 0] [pady MOD n] [col MOD 1] [param MOD cy] \
+                   [col MOK 1] [param MOK cy]] {
     via via1 $x $y
     route m2 0.4 [list $x $y $x $y_nod]
 }
+# the MOP drain climbs on metal3, clear of the MON gate
+stack [col MOP 1] [param MOP cy] 1 3
+route m3 0.4 [list [col MOP 1] [param MOP cy] [col MOP 1] $y_nod]
+via via2 [col MOP 1] $y_nod
 route m2 0.4 [list [col MOP 1] $y_nod [col MOK 1] $y_nod]
 stack [col MON 1] [param MON cy] 1 4
 route m4 0.6 [list [col MON 1] [param MON cy] 83.5 [param MON cy] 83.5 110.0]

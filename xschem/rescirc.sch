@@ -270,7 +270,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l126 lab=vdd}
 C {lab_pin.sym} 20 1230 0 0 {name=l127 lab=nod}
 C {lab_pin.sym} 20 1200 0 0 {name=l128 lab=vdd}
 T {copy of the sense current for the discharge path} 45 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MOK L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MOK L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -278,7 +278,7 @@ C {lab_pin.sym} 240 1200 0 0 {name=l129 lab=iref}
 C {lab_pin.sym} 280 1170 0 0 {name=l130 lab=nod}
 C {lab_pin.sym} 280 1230 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l132 lab=vss}
-T {path threshold, one iref of sense current, four times the aid's} 305 1180 0 0 0.18 0.18 {}
+T {path threshold, half an iref of sense current, twice the aid's} 305 1180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=MOD L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -288,7 +288,7 @@ C {lab_pin.sym} 540 1170 0 0 {name=l134 lab=nod}
 C {lab_pin.sym} 540 1230 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 540 1200 0 0 {name=l136 lab=vss}
 T {takes the sense current above the threshold} 565 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1200 0 0 {name=MON L=2 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 780 1200 0 0 {name=MON L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -296,4 +296,4 @@ C {lab_pin.sym} 760 1200 0 0 {name=l137 lab=nod}
 C {lab_pin.sym} 800 1170 0 0 {name=l138 lab=iout}
 C {lab_pin.sym} 800 1230 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 800 1200 0 0 {name=l140 lab=vss}
-T {discharges the input while pre_out is beyond the aid's trip, off at the baseline} 825 1180 0 0 0.18 0.18 {}
+T {four times MOD, discharges the input while pre_out is beyond the aid's trip, off at the baseline} 825 1180 0 0 0.18 0.18 {}
