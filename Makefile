@@ -73,9 +73,13 @@ check: test signoff
 demo: all
 	signoff sim signoff/channel.toml chain --corner tt
 
-# records outside CI, gating nothing
+# 100 fC is recorded outside CI and gates nothing; 1 pC at 0 and 2 nA also holds the overload rows
 overload: all
-	@for corner in tt ss_cold; do signoff sim signoff/channel.toml overload --corner $$corner | grep '^overload'; done
+	@for corner in tt ss_cold; do \
+	  signoff sim signoff/channel.toml overload --corner $$corner --samples 0 | grep '^overload '; \
+	  signoff sim signoff/channel.toml overload_1pc --corner $$corner --at ileak=0,2n -j 2 --samples 0 \
+	    | grep '^overload_1pc'; \
+	done
 
 crossings: all
 	python3 sweeps/crossings.py
