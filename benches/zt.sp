@@ -27,10 +27,10 @@ xreplica_mna copy_fa copy_vbn copy_fa_s 0 sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 xreplica_mnb copy_fb copy_vbn copy_fb_s 0 sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xreplica_mca copy_pre copy_vbnc copy_fa 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-xreplica_mcb copy_ob copy_vbnc copy_fb 0 sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xreplica_mca copy_pre copy_vbnc copy_fa 0 sky130_fd_pr__nfet_01v8 L=1 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
++ nrd=0.0112 nrs=0.0112 sa=0 sb=0 sd=0
+xreplica_mcb copy_ob copy_vbnc copy_fb 0 sky130_fd_pr__nfet_01v8 L=1 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
++ nrd=0.0112 nrs=0.0112 sa=0 sb=0 sd=0
 xreplica_mla copy_la copy_ob vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 + nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0
 xreplica_mlb copy_lb copy_ob vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58

@@ -147,14 +147,14 @@ proc tapbar {type x1 x2 y} {
 
 load core
 
-# folding sinks, a 2d common centroid of XMNA and XMNB around XMNR
+# folding sinks, a 2d common centroid of XMNA and XMNB around the four XMNR fingers
 set sink {w 10 l 4}
 set y 7.14
 foreach segments {
-    {sink_d1 1 sink_a1 11 sink_d2 1 sink_b1 10 sink_d3 1}
-    {sink_d4 1 sink_b2 11 sink_r1 1 sink_a2 10 sink_d5 1}
-    {sink_d6 1 sink_a3 10 sink_r2 1 sink_b3 11 sink_d7 1}
-    {sink_d8 1 sink_b4 10 sink_d9 1 sink_a4 11 sink_d10 1}
+    {sink_d1 1 sink_a1 11 sink_r1 1 sink_b1 10 sink_d3 1}
+    {sink_d4 1 sink_b2 11 sink_r2 1 sink_a2 10 sink_d5 1}
+    {sink_d6 1 sink_a3 10 sink_r3 1 sink_b3 11 sink_d7 1}
+    {sink_d8 1 sink_b4 10 sink_r4 1 sink_a4 11 sink_d10 1}
 } {
     set xend [row nfet_01v8 1.7 $y 0.36 $sink $segments]
     set y [expr {$y + 12.08}]
@@ -165,10 +165,10 @@ ring n 1.0 1.0 $sink_ring_x2 $sink_ring_y2 viagl 100 viagr 100 viagb 100 viagt 1
 
 # sink wiring: one metal2 level per net in every row, metal3 across the rows
 set sink_rows {
-    {sink_a1 a sink_d2 d sink_b1 b}
-    {sink_b2 b sink_r1 r sink_a2 a}
-    {sink_a3 a sink_r2 r sink_b3 b}
-    {sink_b4 b sink_d9 d sink_a4 a}
+    {sink_a1 a sink_r1 r sink_b1 b}
+    {sink_b2 b sink_r2 r sink_a2 a}
+    {sink_a3 a sink_r3 r sink_b3 b}
+    {sink_b4 b sink_r4 r sink_a4 a}
 }
 set sink_levels {fa_s -3.75 104.5 fb_s -2.5 106.0 fa 2.5 47.0 fb 3.75 62.0}
 set x_vbn 51.0
@@ -195,7 +195,6 @@ foreach segments $sink_rows {
                 via via2 $x_nrs [expr {$y - 1.25}]
                 via via2 $x_nrd [expr {$y + 1.25}]
             }
-            d {tie $name}
         }
     }
     foreach {net level x} $sink_levels {
@@ -203,28 +202,18 @@ foreach segments $sink_rows {
         via via2 $x [expr {$y + $level}]
     }
 
-    # gates on the top pads, bridged on metal2 over the middle dummy of rows 1 and 4
+    # gates on one bar over the top pads
     set left [lindex $segments 0]
     set right [lindex $segments 4]
     set bar [pady $left n]
-    if {[lindex $segments 3] eq "d"} {
-        gatebar $left n 0 [expr {[param $left nf] - 1}]
-        gatebar $right n 0 [expr {[param $right nf] - 1}]
-        set x1 [pad $left [expr {[param $left nf] - 2}]]
-        set x2 [pad $right 1]
-        via via1 $x1 $bar
-        via via1 $x2 $bar
-        route m2 0.4 [list $x1 $bar $x2 $bar]
-    } else {
-        set half [expr {([param $left l] - 0.04) / 2.0}]
-        rect m1 [expr {[pad $left 0] - $half}] [expr {$bar - 0.115}] \
-            [expr {[pad $right [expr {[param $right nf] - 1}]] + $half}] [expr {$bar + 0.115}]
-        via via1 $x_vbn $bar
-    }
+    set half [expr {([param $left l] - 0.04) / 2.0}]
+    rect m1 [expr {[pad $left 0] - $half}] [expr {$bar - 0.115}] \
+        [expr {[pad $right [expr {[param $right nf] - 1}]] + $half}] [expr {$bar + 0.115}]
+    via via1 $x_vbn $bar
     via via2 $x_vbn $bar
 }
 
-# end dummies to the ring, middle dummies to the ring on metal3 from their bottom pads, clear of the gate bridges
+# end dummies to the ring
 foreach name {sink_d1 sink_d4 sink_d6 sink_d8} {
     tie $name
     route m1 0.3 [list 1.0 [param $name cy] [col $name 0] [param $name cy]]
@@ -233,44 +222,38 @@ foreach name {sink_d3 sink_d5 sink_d7 sink_d10} {
     tie $name
     route m1 0.3 [list [col $name 1] [param $name cy] $sink_ring_x2 [param $name cy]]
 }
-foreach name {sink_d2 sink_d9} ring_y [list 1.0 $sink_ring_y2] {
-    set x [param $name cx]
-    set y [pady $name s]
-    stack $x $y 1 3
-    route m3 0.4 [list $x $y $x $ring_y]
-    stack $x $ring_y 1 3
-}
 
 # metal3 across the rows, leaving upwards
 foreach x [list 47.0 62.0 104.5 106.0 $x_vbn] {
     route m3 0.4 [list $x [expr {[param sink_a1 cy] - 4}] $x $sink_ring_y2]
 }
-route m3 0.4 [list $x_nrd [param sink_r1 cy] $x_nrd $sink_ring_y2]
+route m3 0.4 [list $x_nrd [expr {[param sink_r1 cy] + 1.25}] $x_nrd $sink_ring_y2]
 route m3 0.4 [list $x_nrs [expr {[param sink_r1 cy] - 1.25}] $x_nrs $sink_ring_y2]
 foreach {net x} [list fa 47.0 fb 62.0 fa_s 104.5 fb_s 106.0 vbn $x_vbn nr_d $x_nrd nr_s $x_nrs] {
     tag xpre_$net m3 $x [expr {$sink_ring_y2 - 1.0}]
 }
-tapbar n 1.0 $sink_ring_x2 [expr {([param sink_r1 cy] + [param sink_r2 cy]) / 2.0}]
+tapbar n 1.0 $sink_ring_x2 [expr {([param sink_r2 cy] + [param sink_r3 cy]) / 2.0}]
 
 # degeneration, channel current and cascode bias resistors, one array
-# units left to right: RR1 to RR3, RA and RB interleaved, RC7 to RC1
-device res res_high_po_1p41 110.5 33.0 l 34 nx 24 viagb 100
+# units left to right: RR1 to RR3, RR6 to RR4, RA and RB interleaved, RC7 to RC1
+device res res_high_po_1p41 110.5 33.0 l 34 nx 27 viagb 100
 proc unit {k} {expr {[param res x1] + 1.535 + 1.89 * $k}}
 set res_top [expr {[param res cy] + 18.0}]
 set res_bottom [expr {[param res cy] - 18.0}]
-foreach {a b} {1 2 17 18 19 20 21 22} {
+foreach {a b} {1 2 3 4 20 21 22 23 24 25} {
     rect m1 [unit $a] [expr {$res_top - 0.5}] [unit $b] [expr {$res_top + 0.5}]
 }
-foreach {a b} {0 1 18 19 20 21 22 23} {
+foreach {a b} {0 1 4 5 21 22 23 24 25 26} {
     rect m1 [unit $a] [expr {$res_bottom - 0.5}] [unit $b] [expr {$res_bottom + 0.5}]
 }
-rect m1 [unit 2] [expr {$res_bottom - 0.5}] [unit 17] [expr {$res_bottom + 0.5}]
-foreach k {2 9 17} {
+rect m1 [unit 2] [expr {$res_bottom - 0.5}] [unit 3] [expr {$res_bottom + 0.5}]
+rect m1 [unit 6] [expr {$res_bottom - 0.5}] [unit 20] [expr {$res_bottom + 0.5}]
+foreach k {2 12 20} {
     rect m1 [expr {[unit $k] - 0.2}] [param res y1] [expr {[unit $k] + 0.2}] $res_bottom
 }
 
 # sink sources and the reference resistor string from the sink block's metal3
-foreach {net x level units} {fa_s 104.5 0.65 {3 5 7 9 11 13 15} fb_s 106.0 -0.05 {4 6 8 10 12 14 16} nr_s 103.0 -0.75 0} {
+foreach {net x level units} {fa_s 104.5 0.65 {6 8 10 12 14 16 18} fb_s 106.0 -0.05 {7 9 11 13 15 17 19} nr_s 103.0 -0.75 {0 5}} {
     set y [expr {$res_top + $level}]
     route m3 0.4 [list $x $sink_ring_y2 $x $y]
     via via2 $x $y
@@ -279,15 +262,15 @@ foreach {net x level units} {fa_s 104.5 0.65 {3 5 7 9 11 13 15} fb_s 106.0 -0.05
 }
 
 # folded cascodes and the sink reference cascode
-device MCA nfet_01v8 44.0 70.0 w 20 l 1 nf 3
-device MNRC nfet_01v8 52.5 70.0 w 30 l 1 nf 2
-device MCB nfet_01v8 59.8 70.0 w 20 l 1 nf 3
+device MCA nfet_01v8 44.0 70.0 w 26 l 1 nf 3
+device MNRC nfet_01v8 51.6 70.0 w 30 l 1 nf 4
+device MCB nfet_01v8 59.8 70.0 w 26 l 1 nf 3
 strap MCA {0 2} 64.0
 strap MCA {1 3} 76.0
 strap MCB {0 2} 64.0
 strap MCB {1 3} 78.0
-strap MNRC {0 2} 60.0
-strap MNRC 1 80.0
+strap MNRC {0 2 4} 60.0
+strap MNRC {1 3} 80.0
 route m2 0.4 [list [col MNRC 1] 80.0 $x_nrd 80.0]
 via via2 $x_nrd 80.0
 route m3 0.4 [list $x_nrd $sink_ring_y2 $x_nrd 80.0]
@@ -359,17 +342,83 @@ foreach {name finger side line} [list quad_n 4 s $y_in quad_n 24 s $y_vin_f quad
 route m2 0.4 [list [pad quad_n 4] $y_in 77.0 $y_in]
 route m2 0.4 [list [pad quad_s 15] $y_vin_f 77.0 $y_vin_f]
 
-# tail source, three rows of 27 units
-foreach name {MT1 MT2 MT3} y {148.0 165.19 182.38} {
-    device $name pfet_01v8 22.85 $y w 15 l 2 nf 27 viagl 100
-    strap $name [evens 27] [expr {$y + 4}]
-    strap $name [odds 27] [expr {$y - 4}]
-    foreach x $x_tail {via via2 $x [expr {$y - 4}]}
-    set bar [gatebar $name n 0 26]
-    foreach x [list [pad $name 0] [pad $name 26]] {stack $x $bar 1 3}
+# tail source with the mirror diode MB and the sink reference copy MP1 among its units: three
+# rows of 29, each device symmetric about the centre unit, dummies at the row ends and the centre
+set tail_unit {w 15 l 2}
+set tail_x 10.11
+set tail_y {148.0 166.0 184.0}
+set tail_rows {
+    {tail_d1 1 MT1a 7 MP1a 1 MT1b 13 MP1b 1 MT1c 7 tail_d2 1}
+    {tail_d3 1 MBa 1 MT2a 13 tail_d4 1 MT2b 13 MBb 1 tail_d5 1}
+    {tail_d6 1 MT3a 7 MP1c 1 MT3b 13 MP1d 1 MT3c 7 tail_d7 1}
 }
-foreach x $x_tail {route m3 0.8 [list $x 108.1 $x [expr {182.38 - 4}]]}
-foreach x [list [pad MT1 0] [pad MT1 26]] {route m3 0.4 [list $x [pady MT1 n] $x [pady MT3 n]]}
+foreach segments $tail_rows y $tail_y {
+    set tail_end [row pfet_01v8 $tail_x $y 0 $tail_unit $segments]
+}
+set tail_ring_x1 [expr {$tail_x - 0.7}]
+set tail_ring_x2 [expr {$tail_end + 0.7}]
+ring p $tail_ring_x1 [expr {[lindex $tail_y 0] - 8.7}] $tail_ring_x2 [expr {[lindex $tail_y 2] + 8.7}] viagl 100 viagr 100
+foreach y {157.0 175.0} {tapbar p $tail_ring_x1 $tail_ring_x2 $y}
+
+# sources on vdd, drains on tail, ib (MB) and vbn (MP1), one metal2 level each
+set tail_nets {
+    {tail_d1 {0 1} {} MT1a {0 2 4 6} {1 3 5 7} MP1a 1 {} MT1b {0 2 4 6 8 10 12} {1 3 5 7 9 11 13} MP1b 0 {} MT1c {0 2 4 6} {1 3 5 7} tail_d2 {0 1} {}}
+    {tail_d3 {0 1} {} MBa 0 {} MT2a {0 2 4 6 8 10 12} {1 3 5 7 9 11 13} tail_d4 {0 1} {} MT2b {0 2 4 6 8 10 12} {1 3 5 7 9 11 13} MBb 1 {} tail_d5 {0 1} {}}
+    {tail_d6 {0 1} {} MT3a {0 2 4 6} {1 3 5 7} MP1c 1 {} MT3b {0 2 4 6 8 10 12} {1 3 5 7 9 11 13} MP1d 0 {} MT3c {0 2 4 6} {1 3 5 7} tail_d7 {0 1} {}}
+}
+foreach nets $tail_nets y $tail_y {
+    foreach {name vdd_cols tail_cols} $nets {
+        foreach k $vdd_cols {via via1 [col $name $k] [expr {$y + 4}]}
+        foreach k $tail_cols {via via1 [col $name $k] [expr {$y - 4}]}
+    }
+    route m2 0.4 [list [expr {$tail_ring_x1 + 0.265}] [expr {$y + 4}] [expr {$tail_ring_x2 - 0.265}] [expr {$y + 4}]]
+    foreach x [list [expr {$tail_ring_x1 + 0.265}] [expr {$tail_ring_x2 - 0.265}]] {via via1 $x [expr {$y + 4}]}
+    set first [lindex [regexp -inline {MT.a} $nets] 0]
+    set last [lindex [regexp -inline {MT.c|MT2b} $nets] 0]
+    route m2 0.4 [list [col $first 1] [expr {$y - 4}] [col $last [param $last nf]] [expr {$y - 4}]]
+    foreach x $x_tail {via via2 $x [expr {$y - 4}]}
+}
+foreach name {tail_d1 tail_d2 tail_d3 tail_d4 tail_d5 tail_d6 tail_d7} {tie $name}
+foreach x $x_tail {route m3 0.8 [list $x 108.1 $x [expr {[lindex $tail_y 2] - 4}]]}
+
+# vbn from the MP1 units out of the west side, ib across the middle row to the MB units
+set x_ib 2.98
+set x_vbn_west 1.8
+foreach {a b} {MP1a MP1b MP1c MP1d} {
+    set y [expr {[param $a cy] - 1.5}]
+    via via1 [col $a 0] $y
+    via via1 [col $b 1] $y
+    route m2 0.4 [list $x_vbn_west $y [col $b 1] $y]
+    via via2 $x_vbn_west $y
+}
+set y [expr {[param MBa cy] + 1.5}]
+via via1 [col MBa 1] $y
+via via1 [col MBb 0] $y
+route m2 0.4 [list $x_ib $y [col MBb 0] $y]
+via via2 $x_ib $y
+route m3 0.4 [list $x_vbn_west [expr {[param MP1c cy] - 1.5}] $x_vbn_west 60.0]
+via via2 $x_vbn_west 60.0
+route m2 0.4 [list $x_vbn_west 60.0 $x_vbn 60.0]
+
+# gates: one bar on tail_g over each outer row, the middle row bridged on metal2 over its centre
+# dummy, MB units as diodes on their own pads
+foreach {first last} {MT1a MT1c MT3a MT3c} {
+    set bar [pady $first n]
+    rect m1 [expr {[pad $first 0] - 0.98}] [expr {$bar - 0.115}] [expr {[pad $last 6] + 0.98}] [expr {$bar + 0.115}]
+}
+set bar [gatebar MT2a n 0 12]
+gatebar MT2b n 0 12
+via via1 [pad MT2a 12] $bar
+via via1 [pad MT2b 0] $bar
+route m2 0.4 [list [pad MT2a 12] $bar [pad MT2b 0] $bar]
+rect m1 [pad MBa 0] [expr {$bar - 0.4}] [expr {[col MBa 1] + 0.115}] [expr {$bar + 0.115}]
+rect m1 [expr {[col MBb 0] - 0.115}] [expr {$bar - 0.4}] [pad MBb 0] [expr {$bar + 0.115}]
+set x_tail_g1 [pad MT2a 0]
+set x_tail_g2 [pad MT2b 12]
+foreach name {MT1a MT2a MT3a} {
+    foreach x [list $x_tail_g1 $x_tail_g2] {stack $x [pady $name n] 1 3}
+}
+route m3 0.4 [list $x_tail_g1 [pady MT1a n] $x_tail_g1 [pady MT3a n]]
 
 # pmos loads, ABBA with dummies: la on fingers 0, 1, 6 and 7, lb on 2 to 5
 set load {w 25 l 1}
@@ -430,36 +479,21 @@ device MCT1 pfet_01v8 86.35 153.0 w 20 l 20 nf 1 viagl 100 viagr 100
 device MCT2 pfet_01v8 86.35 175.19 w 20 l 20 nf 1 viagl 100 viagr 100
 
 # preamplifier bias mirror and the cascode bias diodes, down the left edge
-device MB pfet_01v8 1.0 129.99 w 15 l 2 nf 2 viagt 100
-device MP1 pfet_01v8 1.0 112.8 w 15 l 2 nf 2
-device MP2 pfet_01v8 7.25 129.99 w 15 l 2 nf 1
+device MP2 pfet_01v8 7.25 129.99 w 15 l 2 nf 1 viagt 100
 device MP3 pfet_01v8 7.25 116.55 w 7.5 l 2 nf 1
 device MPC pfet_01v8 7.25 109.86 w 1.5 l 3 nf 1
 device MN3 nfet_01v8 7.0 72.0 w 5 l 2 nf 1
 device MNP nfet_01v8 12.0 72.0 w 5 l 2 nf 1
 device MNC nfet_01v8 70.0 84.0 w 1.6 l 1 nf 1
 
-# ib: MB diode up to the mirror gate filter
-strap MB {0 2} 133.99
-set bar [gatebar MB n 0 1]
-via via1 [pad MB 0] $bar
-route m2 0.4 [list [pad MB 0] $bar [pad MB 0] 133.99]
-set x_ib [pad MB 0]
-via via2 $x_ib 133.99
-
-# tail_g to the mirror outputs: one bar over the top pads of MP1 and MP3, MP2 from its bottom pad
-set bar [gatebar MP1 n 0 1]
-rect m1 [pad MP1 0] [expr {$bar - 0.115}] 13.1 [expr {$bar + 0.115}]
+# tail_g to the mirror outputs: a bar from the top pad of MP3, MP2 from its bottom pad
+set bar [gatebar MP3 n 0 0]
+rect m1 [pad MP3 0] [expr {$bar - 0.115}] 13.1 [expr {$bar + 0.115}]
 route m1 0.3 [list [pad MP2 0] [pady MP2 s] [pad MP2 0] $bar]
 stack 13.1 $bar 1 3
-route m3 0.4 [list 13.1 $bar 13.1 139.0 [pad MT1 0] 139.0 [pad MT1 0] [pady MT1 n]]
+route m3 0.4 [list 13.1 $bar 13.1 139.0 $x_tail_g1 139.0 $x_tail_g1 [pady MT1a n]]
 
-# mirror outputs: vbn, vbnc, vbp_n
-strap MP1 {0 2} 108.8
-via via2 $x_ib 108.8
-route m3 0.4 [list $x_ib 108.8 $x_ib 60.0]
-via via2 $x_ib 60.0
-route m2 0.4 [list $x_ib 60.0 $x_vbn 60.0]
+# mirror outputs: vbnc, vbp_n
 strap MP2 0 126.99
 route m2 0.4 [list [col MP2 0] 126.99 8.6 126.99]
 via via2 8.6 126.99
@@ -502,13 +536,13 @@ route m2 0.4 [list [col MNC 1] 84.0 73.5 84.0]
 via via2 73.5 84.0
 route m3 0.4 [list 73.5 84.0 73.5 53.0]
 via via2 73.5 53.0
-route m2 0.4 [list 73.5 53.0 [unit 23] 53.0 [unit 23] [expr {$res_top - 0.35}]]
-via via1 [unit 23] [expr {$res_top - 0.35}]
+route m2 0.4 [list 73.5 53.0 [unit 26] 53.0 [unit 26] [expr {$res_top - 0.35}]]
+via via1 [unit 26] [expr {$res_top - 0.35}]
 
 # mirror gate filter, two stacks of L 20 um units, gates on vdd
 device MRT12 nfet_01v8 1.0 196.0 w 1 l 20 nf 2
 device MRT34 nfet_01v8 44.0 196.0 w 1 l 20 nf 2
-route m3 0.4 [list $x_ib 133.99 $x_ib 196.0]
+route m3 0.4 [list $x_ib 140.0 $x_ib 196.0]
 via via2 $x_ib 196.0
 strap MRT12 0 196.0
 route m2 0.4 [list [col MRT12 0] 196.0 $x_ib 196.0]
@@ -516,9 +550,9 @@ strap MRT12 2 196.0
 strap MRT34 0 196.0
 route m2 0.4 [list [col MRT12 2] 196.0 [col MRT34 0] 196.0]
 strap MRT34 2 196.0
-route m2 0.4 [list [col MRT34 2] 196.0 [pad MT1 26] 196.0]
-via via2 [pad MT1 26] 196.0
-route m3 0.4 [list [pad MT1 26] [pady MT3 n] [pad MT1 26] 196.0]
+route m2 0.4 [list [col MRT34 2] 196.0 $x_tail_g2 196.0]
+via via2 $x_tail_g2 196.0
+route m3 0.4 [list $x_tail_g2 [pady MT3a n] $x_tail_g2 196.0]
 
 foreach {net layer x y} [list pre_out m3 $x_pre 100.0 xpre_ob m3 $x_ob 90.0 xpre_tail m3 52.0 135.0 \
         xpre_vbnc m2 40.0 88.0 xpre_vbp_n m3 11.0 90.0 xpre_vbpc m3 12.0 90.0 ib_pre m3 2.98 150.0 xpre_tail_g m3 13.1 130.0 xpre_nc_s m3 73.5 70.0 xpre_la m2 24.0 113.0 xpre_lb m2 24.0 107.0 in m2 64.0 $y_in \
@@ -874,9 +908,9 @@ route m2 0.4 [list [col MPG 2] [param MPG cy] $x_vg_pr [param MPG cy]]
 via via2 $x_vg_pr [param MPG cy]
 
 # tail_g to the filter capacitors and the strips
-route m3 0.4 [list [pad MT1 26] [pady MCT1 s] [pad MT1 26] [pady MT1 n]]
-via via2 [pad MT1 26] [pady MCT1 s]
-route m2 0.4 [list [pad MT1 26] [pady MCT1 s] 88.0 [pady MCT1 s]]
+route m3 0.4 [list $x_tail_g2 [pady MCT1 s] $x_tail_g2 [pady MT3a n]]
+via via2 $x_tail_g2 [pady MCT1 s]
+route m2 0.4 [list $x_tail_g2 [pady MCT1 s] 88.0 [pady MCT1 s]]
 via via1 88.0 [pady MCT1 s]
 route m1 0.3 [list [param MCT1 cx] [pady MCT1 n] [param MCT1 cx] [pady MCT2 s]]
 via via1 107.0 [pady MCT2 n]
@@ -958,28 +992,28 @@ tag vdd m4 1.5 $y_vdd
 tag vss m4 1.5 $y_vss
 
 # bias mirror sources and well
-foreach {name k y} {MB 1 125.99 MP1 1 116.8 MP2 1 132.99 MP3 1 118.05 MPC 1 110.35} {
+foreach {name k y} {MP2 1 132.99 MP3 1 118.05 MPC 1 110.35} {
     via via1 [col $name $k] $y
     route m2 0.4 [list [col $name $k] $y 5.3 $y]
     stack 5.3 $y 2 4
 }
-stack 5.3 [expr {[param MB y2] - 0.265}] 1 4
+stack [param MP2 cx] [expr {[param MP2 y2] - 0.265}] 1 4
+route m4 0.6 [list 5.3 [expr {[param MP2 y2] - 0.265}] [param MP2 cx] [expr {[param MP2 y2] - 0.265}]]
 route m4 1.0 [list 5.3 110.35 5.3 $y_vdd]
+# the mirror column's well joins the tail source well, below the nwell spacing apart
+rect nwell [param MP2 x1] [expr {[param MP2 y2] - 0.5}] [param MP2 x2] [expr {[lindex $tail_y 0] - 8.2}]
 
 # load cascode well
 stack 16.0 [expr {[param MLCA y2] - 0.265}] 1 4
 route m4 0.6 [list 5.3 [expr {[param MLCA y2] - 0.265}] 16.0 [expr {[param MLCA y2] - 0.265}]]
 
 # tail source, loads, quad and m5/m6 well
-foreach name {MT1 MT2 MT3} {
-    set y [expr {[param $name cy] + 4}]
-    route m2 0.4 [list [col $name 0] $y 23.115 $y]
-    via via1 23.115 $y
-    foreach x {41.55 67.5} {stack $x $y 2 4}
+foreach y $tail_y {
+    foreach x {41.55 67.5} {stack $x [expr {$y + 4}] 2 4}
 }
-foreach {name y} {MT1 152.0 MT2 169.19} {
-    route m2 0.4 [list [col $name 26] $y 86.615 $y]
-    via via1 86.615 $y
+foreach y [lrange $tail_y 0 1] {
+    route m2 0.4 [list [expr {$tail_ring_x2 - 0.265}] [expr {$y + 4}] 86.615 [expr {$y + 4}]]
+    via via1 86.615 [expr {$y + 4}]
 }
 stack 41.55 121.5 1 4
 stack 42.6 130.0 1 4

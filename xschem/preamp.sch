@@ -19,8 +19,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {ib diode, 10 uA, two units of MP1} 45 -20 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MT L=2 W=1215 nf=81 mult=1
+T {ib diode, 10 uA, two MT units} 45 -20 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MT L=2 W=1200 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 240 0 0 0 {name=l5 lab=tail_g}
 C {lab_pin.sym} 280 -30 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
-T {tail 405 uA, 81 units, L 2 um holds the ratio at low vds} 305 -20 0 0 0.18 0.18 {}
+T {tail 400 uA, 80 units, L 2 um holds the ratio at low vds} 305 -20 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MRT1 L=20 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1020 200 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} 1060 170 0 0 {name=l42 lab=fa}
 C {lab_pin.sym} 1060 230 0 0 {name=l43 lab=fa_s}
 C {lab_pin.sym} 1060 200 0 0 {name=l44 lab=vss}
-T {sink 210 uA, 21 times MNR, vdsat near 0.13 V} 1085 180 0 0 0.18 0.18 {}
+T {sink 210 uA, 10.5 times MNR, vdsat near 0.13 V} 1085 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MNB L=4 W=420 nf=42 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,8 +118,8 @@ C {lab_pin.sym} 1280 200 0 0 {name=l45 lab=vbn}
 C {lab_pin.sym} 1320 170 0 0 {name=l46 lab=fb}
 C {lab_pin.sym} 1320 230 0 0 {name=l47 lab=fb_s}
 C {lab_pin.sym} 1320 200 0 0 {name=l48 lab=vss}
-T {sink 210 uA, 21 times MNR, vdsat near 0.13 V} 1345 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MCA L=1 W=60 nf=3 mult=1
+T {sink 210 uA, 10.5 times MNR, vdsat near 0.13 V} 1345 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MCA L=1 W=78 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -127,8 +127,8 @@ C {lab_pin.sym} 500 400 0 0 {name=l55 lab=vbnc}
 C {lab_pin.sym} 540 370 0 0 {name=l56 lab=pre_out}
 C {lab_pin.sym} 540 430 0 0 {name=l57 lab=fa}
 C {lab_pin.sym} 540 400 0 0 {name=l58 lab=vss}
-T {cascode, 10 uA in weak inversion} 565 380 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MCB L=1 W=60 nf=3 mult=1
+T {cascode, 12 uA in weak inversion, width with the branch current} 565 380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MCB L=1 W=78 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 760 400 0 0 {name=l59 lab=vbnc}
 C {lab_pin.sym} 800 370 0 0 {name=l60 lab=ob}
 C {lab_pin.sym} 800 430 0 0 {name=l61 lab=fb}
 C {lab_pin.sym} 800 400 0 0 {name=l62 lab=vss}
-T {cascode, 10 uA in weak inversion} 825 380 0 0 0.18 0.18 {}
+T {cascode, 12 uA in weak inversion, width with the branch current} 825 380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MLA L=1 W=100 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {lab_pin.sym} 280 570 0 0 {name=l76 lab=lb}
 C {lab_pin.sym} 280 630 0 0 {name=l77 lab=ob}
 C {lab_pin.sym} 280 600 0 0 {name=l78 lab=vdd}
 T {load cascode} 305 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MP1 L=2 W=30 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MP1 L=2 W=60 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -181,8 +181,8 @@ C {lab_pin.sym} 500 600 0 0 {name=l79 lab=tail_g}
 C {lab_pin.sym} 540 570 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 540 630 0 0 {name=l81 lab=vbn}
 C {lab_pin.sym} 540 600 0 0 {name=l82 lab=vdd}
-T {10 uA to the sink reference, two units against mismatch} 565 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNRC L=1 W=60 nf=2 mult=1
+T {20 uA to the sink reference, four MT units, its mismatch sets the branch spread} 565 580 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNRC L=1 W=120 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 800 570 0 0 {name=l84 lab=vbn}
 C {lab_pin.sym} 800 630 0 0 {name=l85 lab=nr_d}
 C {lab_pin.sym} 800 600 0 0 {name=l86 lab=vss}
 T {replica cascode, MNR sees the folding node} 825 580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MNR L=4 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MNR L=4 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1020 600 0 0 {name=l87 lab=vbn}
 C {lab_pin.sym} 1060 570 0 0 {name=l88 lab=nr_d}
 C {lab_pin.sym} 1060 630 0 0 {name=l89 lab=nr_s}
 C {lab_pin.sym} 1060 600 0 0 {name=l90 lab=vss}
-T {sink reference, two units} 1085 580 0 0 0.18 0.18 {}
+T {sink reference, four units} 1085 580 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP2 L=2 W=15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -438,87 +438,102 @@ C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RA1 W=1.41 L=34 model=res_high
 C {lab_pin.sym} 0 2970 0 0 {name=l217 lab=fa_s}
 C {lab_pin.sym} 0 3030 0 0 {name=l218 lab=vss}
 C {lab_pin.sym} -20 3000 0 0 {name=l219 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 45 2980 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 45 2980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 260 3000 0 0 {name=RA2 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 2970 0 0 {name=l220 lab=fa_s}
 C {lab_pin.sym} 260 3030 0 0 {name=l221 lab=vss}
 C {lab_pin.sym} 240 3000 0 0 {name=l222 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 305 2980 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 305 2980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 520 3000 0 0 {name=RA3 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 2970 0 0 {name=l223 lab=fa_s}
 C {lab_pin.sym} 520 3030 0 0 {name=l224 lab=vss}
 C {lab_pin.sym} 500 3000 0 0 {name=l225 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 565 2980 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 565 2980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 780 3000 0 0 {name=RA4 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 2970 0 0 {name=l226 lab=fa_s}
 C {lab_pin.sym} 780 3030 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 760 3000 0 0 {name=l228 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 825 2980 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 825 2980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 3000 0 0 {name=RA5 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 2970 0 0 {name=l229 lab=fa_s}
 C {lab_pin.sym} 1040 3030 0 0 {name=l230 lab=vss}
 C {lab_pin.sym} 1020 3000 0 0 {name=l231 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 1085 2980 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 1085 2980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 3000 0 0 {name=RA6 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 2970 0 0 {name=l232 lab=fa_s}
 C {lab_pin.sym} 1300 3030 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 1280 3000 0 0 {name=l234 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 1345 2980 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 1345 2980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 3000 0 0 {name=RA7 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 2970 0 0 {name=l235 lab=fa_s}
 C {lab_pin.sym} 1560 3030 0 0 {name=l236 lab=vss}
 C {lab_pin.sym} 1540 3000 0 0 {name=l237 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 1605 2980 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 1605 2980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 0 3200 0 0 {name=RB1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 3170 0 0 {name=l238 lab=fb_s}
 C {lab_pin.sym} 0 3230 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} -20 3200 0 0 {name=l240 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 45 3180 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 45 3180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 260 3200 0 0 {name=RB2 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 3170 0 0 {name=l241 lab=fb_s}
 C {lab_pin.sym} 260 3230 0 0 {name=l242 lab=vss}
 C {lab_pin.sym} 240 3200 0 0 {name=l243 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 305 3180 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 305 3180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 520 3200 0 0 {name=RB3 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 3170 0 0 {name=l244 lab=fb_s}
 C {lab_pin.sym} 520 3230 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 500 3200 0 0 {name=l246 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 565 3180 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 565 3180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 780 3200 0 0 {name=RB4 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 3170 0 0 {name=l247 lab=fb_s}
 C {lab_pin.sym} 780 3230 0 0 {name=l248 lab=vss}
 C {lab_pin.sym} 760 3200 0 0 {name=l249 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 825 3180 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 825 3180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 3200 0 0 {name=RB5 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 3170 0 0 {name=l250 lab=fb_s}
 C {lab_pin.sym} 1040 3230 0 0 {name=l251 lab=vss}
 C {lab_pin.sym} 1020 3200 0 0 {name=l252 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 1085 3180 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 1085 3180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 3200 0 0 {name=RB6 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 3170 0 0 {name=l253 lab=fb_s}
 C {lab_pin.sym} 1300 3230 0 0 {name=l254 lab=vss}
 C {lab_pin.sym} 1280 3200 0 0 {name=l255 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 1345 3180 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 1345 3180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 3200 0 0 {name=RB7 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 3170 0 0 {name=l256 lab=fb_s}
 C {lab_pin.sym} 1560 3230 0 0 {name=l257 lab=vss}
 C {lab_pin.sym} 1540 3200 0 0 {name=l258 lab=vss}
-T {degeneration unit, seven in parallel, 7 times RR over 3} 1605 3180 0 0 0.18 0.18 {}
+T {degeneration unit, seven in parallel, RR over 10.5} 1605 3180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 0 3400 0 0 {name=RR1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 3370 0 0 {name=l259 lab=nr_s}
 C {lab_pin.sym} 0 3430 0 0 {name=l260 lab=nr_m1}
 C {lab_pin.sym} -20 3400 0 0 {name=l261 lab=vss}
-T {reference unit, three in series give 21 times RA} 45 3380 0 0 0.18 0.18 {}
+T {reference unit, two strings of three give 10.5 times RA} 45 3380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 260 3400 0 0 {name=RR2 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 3370 0 0 {name=l262 lab=nr_m1}
 C {lab_pin.sym} 260 3430 0 0 {name=l263 lab=nr_m2}
 C {lab_pin.sym} 240 3400 0 0 {name=l264 lab=vss}
-T {reference unit, three in series give 21 times RA} 305 3380 0 0 0.18 0.18 {}
+T {reference unit, two strings of three give 10.5 times RA} 305 3380 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 520 3400 0 0 {name=RR3 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 3370 0 0 {name=l265 lab=nr_m2}
 C {lab_pin.sym} 520 3430 0 0 {name=l266 lab=vss}
 C {lab_pin.sym} 500 3400 0 0 {name=l267 lab=vss}
-T {reference unit, three in series give 21 times RA} 565 3380 0 0 0.18 0.18 {}
+T {reference unit, two strings of three give 10.5 times RA} 565 3380 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3500 0 0 {name=RR4 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3470 0 0 {name=lrr0a lab=nr_s}
+C {lab_pin.sym} 0 3530 0 0 {name=lrr0b lab=nr_m3}
+C {lab_pin.sym} -20 3500 0 0 {name=lrr0c lab=vss}
+T {reference unit, two strings of three give 10.5 times RA} 45 3480 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 260 3500 0 0 {name=RR5 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 3470 0 0 {name=lrr1a lab=nr_m3}
+C {lab_pin.sym} 260 3530 0 0 {name=lrr1b lab=nr_m4}
+C {lab_pin.sym} 240 3500 0 0 {name=lrr1c lab=vss}
+T {reference unit, two strings of three give 10.5 times RA} 305 3480 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 520 3500 0 0 {name=RR6 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 3470 0 0 {name=lrr2a lab=nr_m4}
+C {lab_pin.sym} 520 3530 0 0 {name=lrr2b lab=vss}
+C {lab_pin.sym} 500 3500 0 0 {name=lrr2c lab=vss}
+T {reference unit, two strings of three give 10.5 times RA} 565 3480 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 0 3600 0 0 {name=RC1 W=1.41 L=34 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 3570 0 0 {name=l268 lab=nc_s}
 C {lab_pin.sym} 0 3630 0 0 {name=l269 lab=nc_m1}
