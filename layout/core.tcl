@@ -345,8 +345,8 @@ route m2 0.4 [list [pad quad_s 15] $y_vin_f 77.0 $y_vin_f]
 # tail source with the mirror diode MB and the sink reference copy MP1 among its units: three
 # rows of 29, each device symmetric about the centre unit, dummies at the row ends and the centre
 set tail_unit {w 15 l 2}
-set tail_x 10.11
-set tail_y {148.0 166.0 184.0}
+set tail_x 9.41
+set tail_y {148.3 166.3 184.3}
 set tail_rows {
     {tail_d1 1 MT1a 7 MP1a 1 MT1b 13 MP1b 1 MT1c 7 tail_d2 1}
     {tail_d3 1 MBa 1 MT2a 13 tail_d4 1 MT2b 13 MBb 1 tail_d5 1}
@@ -358,7 +358,9 @@ foreach segments $tail_rows y $tail_y {
 set tail_ring_x1 [expr {$tail_x - 0.7}]
 set tail_ring_x2 [expr {$tail_end + 0.7}]
 ring p $tail_ring_x1 [expr {[lindex $tail_y 0] - 8.7}] $tail_ring_x2 [expr {[lindex $tail_y 2] + 8.7}] viagl 100 viagr 100
-foreach y {157.0 175.0} {tapbar p $tail_ring_x1 $tail_ring_x2 $y}
+foreach y {157.3 175.3} {tapbar p $tail_ring_x1 $tail_ring_x2 $y}
+# the ring stands clear of the rings of the filter capacitors, and the wells are joined
+rect nwell [expr {$tail_ring_x2 - 0.3}] [expr {[lindex $tail_y 0] - 8.4}] 86.65 [expr {[lindex $tail_y 2] + 8.4}]
 
 # sources on vdd, drains on tail, ib (MB) and vbn (MP1), one metal2 level each
 set tail_nets {
