@@ -571,10 +571,13 @@ device MCP nfet_01v8 156.0 66.0 w 20 l 20 nf 1 viagl 100 viagr 100
 device MCL nfet_01v8 156.0 88.2 w 20 l 20 nf 1 viagl 100 viagr 100
 device MRP nfet_01v8 176.8 27.0 w 50 l 0.5 nf 1
 
-# resistance circuit: M1 and M9 on either side of MD
+# resistance circuit: MD, M1 and M9 as two units each in two rows, common-centroid, with M1 and
+# M9 crossed between the rows
 set unit {w 10 l 10}
-set xend [row nfet_01v8 112.7 108.5 0.36 $unit {unit_d1 1 M1 1 MD 1 M9 1 unit_d2 1}]
-ring n 112.0 102.36 [expr {$xend + 0.7}] 114.64 viagl 100 viagr 100
+set half_unit {w 5 l 10}
+set xend [row nfet_01v8 112.7 111.0 0.36 $half_unit {unit_d1 1 M1 1 MD 1 M9 1 unit_d2 1}]
+row nfet_01v8 112.7 104.76 0.36 $half_unit {unit_d5 1 M9B 1 MDB 1 M1B 1 unit_d6 1}
+ring n 112.0 101.12 [expr {$xend + 0.7}] 114.64 viagl 100 viagr 100
 
 # cascodes, cascode bias legs, start-up and the vin_ref filter switches
 device MDC nfet_01v8 112.0 122.0 w 10 l 10 nf 1
@@ -732,18 +735,25 @@ route m2 0.4 [list 157.0 [pady MSU n] 158.5 [pady MSU n]]
 via via2 158.5 [pady MSU n]
 
 # MD, M1 and M9: sources to the ring, n1 up to M2, nd across to MDC, ncp up to metal4
-foreach name {unit_d1 unit_d2} x {112.0 167.74} k {0 1} {
+foreach name {unit_d1 unit_d2 unit_d5 unit_d6} x {112.0 167.74 112.0 167.74} k {0 1 0 1} {
     tie $name
     route m1 0.3 [list $x [param $name cy] [col $name $k] [param $name cy]]
 }
-foreach name {M1 MD M9} {via via1 [col $name 0] 105.5}
-route m2 0.4 {112.0 105.5 167.74 105.5}
-via via1 112.0 105.5
-via via1 167.74 105.5
+foreach {names y} {{M1 MD M9} 109.2 {M9B MDB M1B} 102.8} {
+    foreach name $names {via via1 [col $name 0] $y}
+    route m2 0.4 [list 112.0 $y 167.74 $y]
+    via via1 112.0 $y
+    via via1 167.74 $y
+}
+# the lower row's gates on pads joined to the upper row's, whose gates carry the iref bar
+rect m1 [expr {[pad M9B 0] - 4.98}] [expr {[pady M9B n] - 0.115}] [expr {[pad M1B 0] + 4.98}] [expr {[pady M1 s] + 0.115}]
 strap M1 1 110.5
 route m2 0.4 [list [col M1 1] 110.5 134.8 110.5]
 via via2 134.8 110.5
-route m3 0.4 [list 134.8 110.5 134.8 121.0]
+via via1 [col M1B 1] 106.5
+route m2 0.4 [list [col M1B 1] 106.5 134.8 106.5]
+via via2 134.8 106.5
+route m3 0.4 [list 134.8 106.5 134.8 121.0]
 via via2 134.8 121.0
 route m2 0.4 [list 134.8 121.0 [col M2 1] 121.0]
 via via1 [col M2 1] 121.0
@@ -752,8 +762,13 @@ route m2 0.4 [list [col MD 1] 112.0 [col MDC 1] 112.0]
 via via2 [col MDC 1] 112.0
 route m3 0.4 [list [col MDC 1] 112.0 [col MDC 1] 121.0]
 stack [col MDC 1] 121.0 1 3
+via via1 [col MDB 1] 105.3
+via via2 [col MDB 1] 105.3
+route m3 0.4 [list [col MDB 1] 105.3 [col MD 1] 112.0]
+via via2 [col MD 1] 112.0
 strap M9 1 110.5
 stack [col M9 1] 110.5 2 4
+stack [col M9B 1] 104.0 1 4
 
 # vcn: cascode gates, the bias legs, MN1 and MN2, the start-up and M7
 set x_vcn 137.0

@@ -11,7 +11,7 @@ C {ipin.sym} -300 -180 0 0 {name=p4 lab=vsense}
 C {ipin.sym} -300 -140 0 0 {name=p5 lab=vref}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=iout}
 C {opin.sym} -300 -60 0 0 {name=p7 lab=vgp}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD L=10 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDA L=10 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=nd}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {input diode, 10 um x 10 um mirror unit} 45 -20 0 0 0.18 0.18 {}
+T {input diode, two 5 um x 10 um units, common-centroid with M1 and M9} 45 -20 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MDC L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,7 +29,7 @@ C {lab_pin.sym} 280 -30 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=nd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {cascode of MD} 305 -20 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1 L=10 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1A L=10 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l9 lab=iref}
 C {lab_pin.sym} 540 -30 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {mirror unit, matched to MD} 565 -20 0 0 0.18 0.18 {}
+T {mirror unit, matched to MD, two 5 um x 10 um units} 565 -20 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M2 L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {lab_pin.sym} 540 230 0 0 {name=l34 lab=iout}
 C {lab_pin.sym} 540 170 0 0 {name=l35 lab=ncs}
 C {lab_pin.sym} 540 200 0 0 {name=l36 lab=vdd}
 T {matches M5} 565 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=M9 L=10 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=M9A L=10 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 760 200 0 0 {name=l37 lab=iref}
 C {lab_pin.sym} 800 170 0 0 {name=l38 lab=ncp}
 C {lab_pin.sym} 800 230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 800 200 0 0 {name=l40 lab=vss}
-T {m5 sink, long for output resistance} 825 180 0 0 0.18 0.18 {}
+T {m5 sink, long for output resistance, two 5 um x 10 um units} 825 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=M8 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -261,3 +261,30 @@ C {lab_pin.sym} 1060 970 0 0 {name=l122 lab=nl}
 C {lab_pin.sym} 1060 1030 0 0 {name=l123 lab=ncp}
 C {lab_pin.sym} 1060 1000 0 0 {name=l124 lab=vss}
 T {aid switch, an nfet so that no pmos junction leaks into cp} 1085 980 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MDB L=10 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1300 0 0 {name=lmdb1 lab=iref}
+C {lab_pin.sym} 20 1270 0 0 {name=lmdb2 lab=nd}
+C {lab_pin.sym} 20 1330 0 0 {name=lmdb3 lab=vss}
+C {lab_pin.sym} 20 1300 0 0 {name=lmdb4 lab=vss}
+T {input diode, two 5 um x 10 um units, common-centroid with M1 and M9} 45 1280 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1300 0 0 {name=M1B L=10 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1300 0 0 {name=lm1b9 lab=iref}
+C {lab_pin.sym} 540 1270 0 0 {name=lm1b10 lab=n1}
+C {lab_pin.sym} 540 1330 0 0 {name=lm1b11 lab=vss}
+C {lab_pin.sym} 540 1300 0 0 {name=lm1b12 lab=vss}
+T {mirror unit, matched to MD, two 5 um x 10 um units} 565 1280 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1500 0 0 {name=M9B L=10 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 1500 0 0 {name=lm9b37 lab=iref}
+C {lab_pin.sym} 800 1470 0 0 {name=lm9b38 lab=ncp}
+C {lab_pin.sym} 800 1530 0 0 {name=lm9b39 lab=vss}
+C {lab_pin.sym} 800 1500 0 0 {name=lm9b40 lab=vss}
+T {m5 sink, long for output resistance, two 5 um x 10 um units} 825 1480 0 0 0.18 0.18 {}
