@@ -343,7 +343,7 @@ route m2 0.4 [list [pad quad_n 4] $y_in 77.0 $y_in]
 route m2 0.4 [list [pad quad_s 15] $y_vin_f 77.0 $y_vin_f]
 
 # tail source with the mirror diode MB and the sink reference copy MP1 among its units: three
-# rows of 29, each device symmetric about the centre unit, dummies at the row ends and the centre
+# rows of 29 between end dummies, each device symmetric about the centre unit, itself a dummy
 set tail_unit {w 15 l 2}
 set tail_x 9.41
 set tail_y {148.3 166.3 184.3}
@@ -368,15 +368,14 @@ set tail_nets {
     {tail_d3 {0 1} {} MBa 0 {} MT2a {0 2 4 6 8 10 12} {1 3 5 7 9 11 13} tail_d4 {0 1} {} MT2b {0 2 4 6 8 10 12} {1 3 5 7 9 11 13} MBb 1 {} tail_d5 {0 1} {}}
     {tail_d6 {0 1} {} MT3a {0 2 4 6} {1 3 5 7} MP1c 1 {} MT3b {0 2 4 6 8 10 12} {1 3 5 7 9 11 13} MP1d 0 {} MT3c {0 2 4 6} {1 3 5 7} tail_d7 {0 1} {}}
 }
-foreach nets $tail_nets y $tail_y {
+foreach nets $tail_nets y $tail_y ends {{MT1a MT1c} {MT2a MT2b} {MT3a MT3c}} {
     foreach {name vdd_cols tail_cols} $nets {
         foreach k $vdd_cols {via via1 [col $name $k] [expr {$y + 4}]}
         foreach k $tail_cols {via via1 [col $name $k] [expr {$y - 4}]}
     }
     route m2 0.4 [list [expr {$tail_ring_x1 + 0.265}] [expr {$y + 4}] [expr {$tail_ring_x2 - 0.265}] [expr {$y + 4}]]
     foreach x [list [expr {$tail_ring_x1 + 0.265}] [expr {$tail_ring_x2 - 0.265}]] {via via1 $x [expr {$y + 4}]}
-    set first [lindex [regexp -inline {MT.a} $nets] 0]
-    set last [lindex [regexp -inline {MT.c|MT2b} $nets] 0]
+    lassign $ends first last
     route m2 0.4 [list [col $first 1] [expr {$y - 4}] [col $last [param $last nf]] [expr {$y - 4}]]
     foreach x $x_tail {via via2 $x [expr {$y - 4}]}
 }
