@@ -35,6 +35,9 @@ rsh sh_out 0 1meg
 * the bias block near its running state, without which the operating point of the running
 * state can land on the bias block's zero-current state at ss_cold
 .nodeset v(xch.xbias.vp)=0.6 v(xch.xbias.vn)=0.67 v(xch.vbl)=0.7 v(xch.pon)=0
+* the aid's sense node and the vin_ref filter near their running levels, without which the
+* operating point at ss_cold with no leakage falls to the same state through the discharge path
+.nodeset v(xch.xcore.xrc_na)=1.5 v(xch.vin_ref)=0.3 v(xch.xcore.xpre_vin_f)=0.3
 
 .control
 set num_threads=1
