@@ -20,7 +20,7 @@ CORNERS = (
     ('fs_70c_1v7', 'fs', 1.7, 70, None),
 )
 BENCHES = ('zt', 'damping', 'baseline', 'noise', 'preamp_loop', 'shaper_loop', 'shaper_pulse', 'chain',
-           'bias_startup', 'injector')
+           'bias_startup', 'injector', 'psrr')
 FOLDER = os.path.join('build', 'crossings')
 FIGURES = re.compile(r'^(\S+) (\S+): (.*)$')
 
