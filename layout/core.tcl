@@ -674,8 +674,8 @@ route m3 0.4 [list [col MAN 0] [param MAN cy] 107.0 [param MAN cy] 107.0 [param 
 stack 107.0 [param MAL cy] 1 3
 route m1 0.3 [list [col MAL 1] [param MAL cy] 107.0 [param MAL cy]]
 
-# discharge path: MOP copies the aid's sense current into nod, MOK sinks one iref of it, and
-# the rest flows in MOD and is mirrored by MON out of in
+# discharge path: MOP copies the aid's sense current into nod, MOK sinks half an iref of it, and
+# the rest flows in MOD, which MON mirrors four times out of in
 device MOP pfet_01v8 78.0 89.5 w 1 l 2 nf 1 viagl 100
 device MON nfet_01v8 80.0 94.5 w 2 l 1 nf 1 viagl 100
 device MOD nfet_01v8 83.96 94.5 w 1 l 2 nf 1 viagl 100
