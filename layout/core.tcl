@@ -605,7 +605,7 @@ foreach name {MPG MQT1 MQT2 MPH1 MPH2} y {161.06 164.25 167.44 170.63 173.82} {
 device M7 nfet_01v8 78.0 126.0 w 1 l 1 nf 1
 device M8 nfet_01v8 82.0 126.0 w 1 l 2 nf 1 viagr 100
 device MAS nfet_01v8 94.5 110.0 w 20 l 1 nf 1
-device MAK nfet_01v8 102.0 95.0 w 2 l 2 nf 1 viagl 100
+device MAK nfet_01v8 102.0 95.0 w 4 l 2 nf 1 viagl 100
 device MAN nfet_01v8 106.5 95.0 w 1 l 1 nf 1
 device MAD pfet_01v8 101.5 101.6 w 1 l 2 nf 1
 device MAP pfet_01v8 101.5 106.29 w 4 l 2 nf 1

@@ -234,7 +234,7 @@ C {lab_pin.sym} 280 970 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 280 1030 0 0 {name=l111 lab=ng}
 C {lab_pin.sym} 280 1000 0 0 {name=l112 lab=vdd}
 T {four times the sense current against MAK} 305 980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MAK L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MAK L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 500 1000 0 0 {name=l113 lab=iref}
 C {lab_pin.sym} 540 970 0 0 {name=l114 lab=ng}
 C {lab_pin.sym} 540 1030 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 540 1000 0 0 {name=l116 lab=vss}
-T {aid threshold, one iref} 565 980 0 0 0.18 0.18 {}
+T {aid threshold, two iref, so that the aid trips with the discharge path} 565 980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1000 0 0 {name=MAL L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
