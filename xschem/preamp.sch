@@ -90,8 +90,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 200 0 0 {name=l33 lab=in}
 C {lab_pin.sym} 540 170 0 0 {name=l34 lab=tail}
 C {lab_pin.sym} 540 230 0 0 {name=l35 lab=fa}
-C {lab_pin.sym} 540 200 0 0 {name=l36 lab=vdd}
-T {input, gm 3.4 mS, cgg 1.3 pF} 565 180 0 0 0.18 0.18 {}
+C {lab_pin.sym} 540 200 0 0 {name=l36 lab=tail}
+T {input, gm 3.4 mS, cgg 1.3 pF, well on tail against supply ripple} 565 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=MR L=0.4 W=800 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -99,7 +99,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 200 0 0 {name=l37 lab=vin_f}
 C {lab_pin.sym} 800 170 0 0 {name=l38 lab=tail}
 C {lab_pin.sym} 800 230 0 0 {name=l39 lab=fb}
-C {lab_pin.sym} 800 200 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 800 200 0 0 {name=l40 lab=tail}
 T {reference side, matches MA} 825 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNA L=4 W=420 nf=42 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
