@@ -294,11 +294,25 @@ route m2 0.4 [list 5.0 88.0 [pad MCB 2] 88.0]
 set pair {w 20 l 0.4}
 row pfet_01v8 43.3 126.5 0 $pair {quad_d1 1 quad_n 40 quad_d2 1}
 set quad_end [row pfet_01v8 43.3 103.1 0 $pair {quad_d3 1 quad_s 40 quad_d4 1}]
-ring p 42.6 91.9 [expr {$quad_end + 0.7}] 137.7 viagl 100 viagr 100
-# loads, quad and m5/m6 in one nwell, with a tap between the quad rows
-rect nwell 41.5 96.035 42.9 123.965
-rect nwell [expr {$quad_end + 0.9}] 98.535 76.6 121.465
-tapbar p 42.6 [expr {$quad_end + 0.7}] 114.8
+
+# quad well on the tail, clear of the load and m5/m6 wells by the nwell spacing
+# a full ring leaves no room for that spacing, so tap strips run below, between and above the
+# rows, and metal1 columns on the old ring sides join them and the dummies
+set quad_x1 42.6
+set quad_x2 [expr {$quad_end + 0.7}]
+rect nwell 43.3 91.635 [expr {$quad_end + 0.1}] 137.965
+foreach y {91.9 114.8 137.7} {
+    tapbar p 43.62 [expr {$quad_end - 0.32}] $y
+    # the strips end inside the well, so the tap must cover the contact ends by itself
+    rect nsd 43.5 [expr {$y - 0.085}] [expr {$quad_end - 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$quad_x1 - 0.165}] [expr {$y - 0.085}] [expr {$quad_x2 + 0.165}] [expr {$y + 0.085}]
+    foreach x [list $quad_x1 $quad_x2] {via mcon $x $y}
+}
+foreach x [list $quad_x1 $quad_x2] {route m1 0.3 [list $x 91.9 $x 137.7]}
+foreach y {91.9 137.7} {
+    route m1 0.23 [list $quad_x1 $y $quad_x2 $y]
+    for {set x 44.0} {$x < $quad_end - 0.5} {set x [expr {$x + 2.0}]} {via mcon $x $y}
+}
 foreach name {quad_d1 quad_d3} {
     tie $name
     route m1 0.3 [list 42.6 [param $name cy] [col $name 0] [param $name cy]]
@@ -330,6 +344,9 @@ foreach name {quad_n quad_s} fa_cols [list [odds 19] [lrange [odds 39] 10 end]] 
 }
 route m3 0.4 [list 47.0 $sink_ring_y2 47.0 126.5]
 route m3 0.4 [list 62.0 $sink_ring_y2 62.0 121.5]
+
+# quad taps up to the tail lines
+foreach x $x_tail {stack $x 137.7 1 3}
 
 # quad gates: in and vin_f between the rows, reached by metal1 stubs from the facing bars
 set y_in 115.2
@@ -1070,8 +1087,6 @@ foreach y [lrange $tail_y 0 1] {
     via via1 86.615 [expr {$y + 4}]
 }
 stack 41.55 121.5 1 4
-stack 42.6 130.0 1 4
-route m4 0.6 {41.55 130.0 42.6 130.0}
 route m4 1.0 [list 41.55 121.5 41.55 $y_vdd]
 stack 93.39 118.0 1 4
 route m4 0.6 {67.5 118.0 93.39 118.0}
