@@ -296,8 +296,8 @@ row pfet_01v8 43.3 126.5 0 $pair {quad_d1 1 quad_n 40 quad_d2 1}
 set quad_end [row pfet_01v8 43.3 103.1 0 $pair {quad_d3 1 quad_s 40 quad_d4 1}]
 
 # quad well on the tail, clear of the load and m5/m6 wells by the nwell spacing
-# a full ring leaves no room for that spacing, so tap strips run below, between and above the
-# rows, and metal1 columns on the old ring sides join them and the dummies
+# a ring of its own leaves no room for that spacing, so n-tap strips run below, between and
+# above the rows, joined with the dummies by metal1 columns at either end
 set quad_x1 42.6
 set quad_x2 [expr {$quad_end + 0.7}]
 rect nwell 43.3 91.635 [expr {$quad_end + 0.1}] 137.965
