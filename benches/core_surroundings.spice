@@ -26,7 +26,8 @@ cvin_ref vin_ref 0 30p
 vpon pon_source 0 0
 rpon pon_source pon 10k
 
-xcore vdd 0 in pre_out iref vbl vin_ref ib_pre pon vgp core
+* the cinj plate on vss, where the injector's ground gates hold it between strobes
+xcore vdd 0 in pre_out iref vbl vin_ref ib_pre pon vgp 0 core
 
 * detector, the leakage emulator's mirror gates on vgp, and on pre_out the port load at its limit
 * of 0.5 pF and 10 MOhm with the shaper follower's input, 35 to 46 fF from 160 kHz to 1 MHz

@@ -20,7 +20,10 @@ vleak leak_drive 0 pulse(0 {vdd} 50u 1n 1n 200u 1)
 xbuf_strobe strobe_drive 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xbuf_leak leak_drive 0 0 vdd vdd leak_en sky130_fd_sc_hd__buf_2
 
-xdut vdd 0 tp_step strobe leak_en vgp in injector
+xdut vdd 0 tp_step strobe leak_en vgp in cinj_plate injector
+
+* one unit of the core's capacitor array in place of its cinj
+xcinj in cinj_plate sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1
 
 * charge meter, 1 V per fC: the inductor carries the operating-point current
 * and lets a reading droop by only 1e-4 within a window

@@ -1,7 +1,8 @@
 * the drawn core with its bias from the bias block, its detector and its load on pre_out
 .include $ROOT/benches/model_bias.spice
 
-xcore vdd 0 in pre_out iref vbl vin_ref ib_pre pon vgp core
+* the cinj plate on vss, where the injector's ground gates hold it between strobes
+xcore vdd 0 in pre_out iref vbl vin_ref ib_pre pon vgp 0 core
 
 * the shaper's bias output into a diode like the amplifier's own
 xib_sh_load ib_sh ib_sh vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48

@@ -612,7 +612,53 @@ device MAP pfet_01v8 101.5 106.29 w 4 l 2 nf 1
 device MAL pfet_01v8 101.5 112.48 w 4 l 4 nf 1 viagt 100
 
 # feedback, compensation and leakage-loop capacitors
-device CF cap_mim_m3_1 79.0 106.0 w 10 l 10
+
+# cf and cinj: one array of 3.01 um units over m5 and m6, four columns by three rows, each unit
+# turned so that its bottom-plate contact faces north. Cinj and a dummy take the two middle places
+# of the centre row, so the ten Cf units around them share Cinj's row and column centre.
+set cap_x0 78.0
+set cap_y0 98.4
+proc cap_x {c {dx 0}} {global cap_x0; expr {$cap_x0 + 4.61 * $c + $dx}}
+proc cap_y {r {dy 0}} {global cap_y0; expr {$cap_y0 + 6.07 * $r + $dy}}
+foreach name {CF1 CF2 CF3 CF4 CF5 CINJ CAPD CF6 CF7 CF8 CF9 CF10} k {0 1 2 3 4 5 6 7 8 9 10 11} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 3.01 l 3.01
+    select cell $name
+    clockwise 270
+    move to [um [cap_x [expr {$k % 4}]]] [um [cap_y [expr {$k / 4}]]]
+    select clear
+}
+
+# cf bottom plates joined on metal3 around the middle row, pre_out up from metal2 in a link
+foreach r {0 2} {
+    foreach c {0 1 2} {
+        rect m3 [cap_x $c 3.41] [cap_y $r 1.0] [cap_x [expr {$c + 1}]] [cap_y $r 4.0]
+    }
+}
+foreach c {0 3} {
+    foreach r {0 1} {
+        rect m3 [cap_x $c 0.5] [cap_y $r 4.87] [cap_x $c 2.9] [cap_y [expr {$r + 1}]]
+    }
+}
+via via2 [cap_x 1 4.01] 101.3
+
+# top plates on in: metal4 bars through the outer rows, joined at the west edge and taken from
+# the in line; the middle row is reached from the west for Cinj and from the east for its last unit
+foreach r {0 2} x [list [cap_x 3 2.6] 95.7] {
+    route m4 0.8 [list 77.4 [cap_y $r 1.705] $x [cap_y $r 1.705]]
+}
+route m4 0.8 [list 77.4 [cap_y 1 1.705] [cap_x 1 2.6] [cap_y 1 1.705]]
+route m4 0.8 [list [cap_x 3 1.705] [cap_y 1 1.705] 95.7 [cap_y 1 1.705]]
+route m4 0.4 [list 95.7 [cap_y 1 1.705] 95.7 [cap_y 2 1.705]]
+stack 76.0 116.0 3 4
+route m4 0.6 [list 76.0 116.0 77.4 116.0 77.4 [cap_y 0 1.705]]
+
+# the dummy has both plates on the cinj plate, so that Cinj sees no in beside it, and the plate
+# leaves from the dummy east between the lower and middle rows
+rect m4 [cap_x 2 1.5] [cap_y 1 3.0] [cap_x 2 1.9] [cap_y 1 4.4]
+rect m4 [cap_x 1 3.0] [cap_y 1 4.37] [cap_x 2 0.4] [cap_y 1 4.85]
+route m4 0.4 [list [cap_x 2 1.7] [cap_y 1 1.0] [cap_x 2 1.7] [cap_y 0 5.66] 96.6 [cap_y 0 5.66]]
+tag cinj_plate m4 96.4 [cap_y 0 5.66]
 
 # cp: five units, bottom plates merged on metal3, top plates joined on metal4 through the
 # row gaps, which are wide enough to pass the bottom-plate contacts on metal4
@@ -654,12 +700,8 @@ via via2 76.0 [pady sense s]
 via via2 76.0 101.3
 route m2 0.4 [list 76.0 101.3 [col MAS 0] 101.3]
 via via1 [col MAS 0] 101.3
-# the bottom plate is reached beside the capacitor area, where via2 may sit
-via via2 89.9 101.3
 
 # in: top plate of cf and M7
-stack 83.5 $y_in 2 4
-route m4 0.6 [list 83.5 $y_in 83.5 110.0]
 via via2 76.0 $y_in
 route m3 0.4 [list 76.0 $y_in 76.0 [param M7 cy]]
 via via2 76.0 [param M7 cy]
@@ -741,7 +783,7 @@ route m3 0.4 [list [col MOP 1] [param MOP cy] [col MOP 1] $y_nod]
 via via2 [col MOP 1] $y_nod
 route m2 0.4 [list [col MOP 1] $y_nod [col MOK 1] $y_nod]
 stack [col MON 1] [param MON cy] 1 4
-route m4 0.6 [list [col MON 1] [param MON cy] 83.5 [param MON cy] 83.5 110.0]
+route m4 0.6 [list [col MON 1] [param MON cy] 83.5 [param MON cy] 83.5 100.1]
 via via1 [pad MAK 0] [pady MAK s]
 route m2 0.4 [list [pad MAK 0] [pady MAK s] [pad MAK 0] 91.5 [pad MOK 0] 91.5 [pad MOK 0] [pady MOK s]]
 via via1 [pad MOK 0] [pady MOK s]

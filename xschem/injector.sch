@@ -11,6 +11,7 @@ C {ipin.sym} 0 320 0 0 {name=p4 lab=strobe}
 C {ipin.sym} 0 360 0 0 {name=p5 lab=leak_en}
 C {ipin.sym} 0 400 0 0 {name=p6 lab=vgp}
 C {iopin.sym} 0 440 0 0 {name=p7 lab=in}
+C {iopin.sym} 0 480 0 0 {name=p8 lab=cinj_plate}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +55,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 400 0 0 {name=l17 lab=strobe}
 C {lab_pin.sym} 220 400 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 220 370 0 1 {name=l19 lab=tp_step}
-C {lab_pin.sym} 220 430 0 1 {name=l20 lab=bottom}
+C {lab_pin.sym} 220 430 0 1 {name=l20 lab=cinj_plate}
 T {step gate, minimum size keeps its charge small} 370 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,7 +64,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 400 0 0 {name=l21 lab=strobe_b}
 C {lab_pin.sym} 980 400 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 980 370 0 1 {name=l23 lab=tp_step}
-C {lab_pin.sym} 980 430 0 1 {name=l24 lab=bottom}
+C {lab_pin.sym} 980 430 0 1 {name=l24 lab=cinj_plate}
 T {step gate, minimum size} 1130 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 400 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,7 +72,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 400 0 0 {name=l25 lab=strobe_b}
 C {lab_pin.sym} 1740 400 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 1740 370 0 1 {name=l27 lab=bottom}
+C {lab_pin.sym} 1740 370 0 1 {name=l27 lab=cinj_plate}
 C {lab_pin.sym} 1740 430 0 1 {name=l28 lab=vss}
 T {ground gate, minimum size} 1890 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 400 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1
@@ -80,13 +81,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 400 0 0 {name=l29 lab=strobe}
 C {lab_pin.sym} 2500 400 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 2500 370 0 1 {name=l31 lab=bottom}
+C {lab_pin.sym} 2500 370 0 1 {name=l31 lab=cinj_plate}
 C {lab_pin.sym} 2500 430 0 1 {name=l32 lab=vss}
 T {ground gate, minimum size} 2650 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C1 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 570 0 1 {name=l33 lab=in}
-C {lab_pin.sym} 200 630 0 1 {name=l34 lab=bottom}
-T {cinj 20 fF: 2 fF/um2 over (W + 0.15 um)(L + 0.15 um)} 370 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 600 0 0 {name=M9 L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -124,9 +121,9 @@ C {lab_pin.sym} 220 770 0 1 {name=l49 lab=leak}
 C {lab_pin.sym} 220 830 0 1 {name=l50 lab=vss}
 T {dumps 2 nA to vss, same size so the leak node stays put} 370 790 0 0 0.2 0.2 {}
 C {capa.sym} 960 800 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 770 0 1 {name=l51 lab=bottom}
+C {lab_pin.sym} 960 770 0 1 {name=l51 lab=cinj_plate}
 C {lab_pin.sym} 960 830 0 1 {name=l52 lab=vss}
-T {bottom plate wiring} 1130 790 0 0 0.2 0.2 {}
+T {plate route to the core's cinj} 1130 790 0 0 0.2 0.2 {}
 C {capa.sym} 1720 800 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1720 770 0 1 {name=l53 lab=in}
 C {lab_pin.sym} 1720 830 0 1 {name=l54 lab=vss}
