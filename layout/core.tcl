@@ -612,15 +612,16 @@ device MAP pfet_01v8 101.5 106.29 w 4 l 2 nf 1
 device MAL pfet_01v8 101.5 112.48 w 4 l 4 nf 1 viagt 100
 
 # feedback, compensation and leakage-loop capacitors
-
 # cf and cinj: one array of 3.01 um units over m5 and m6, four columns by three rows, each unit
-# turned so that its bottom-plate contact faces north. Cinj and a dummy take the two middle places
-# of the centre row, so the ten Cf units around them share Cinj's row and column centre.
+# turned so that its bottom-plate contact faces north. A dummy and Cinj take the two middle places
+# of the centre row, and the ten Cf units around them are centred half a pitch west of Cinj. With
+# Cinj east of the dummy and its plate led out above the middle row, Magic gives Cinj 0.1 fF more
+# coupling to in than a Cf unit has to pre_out.
 set cap_x0 78.0
 set cap_y0 98.4
 proc cap_x {c {dx 0}} {global cap_x0; expr {$cap_x0 + 4.61 * $c + $dx}}
 proc cap_y {r {dy 0}} {global cap_y0; expr {$cap_y0 + 6.07 * $r + $dy}}
-foreach name {CF1 CF2 CF3 CF4 CF5 CINJ CAPD CF6 CF7 CF8 CF9 CF10} k {0 1 2 3 4 5 6 7 8 9 10 11} {
+foreach name {CF1 CF2 CF3 CF4 CF5 CAPD CINJ CF6 CF7 CF8 CF9 CF10} k {0 1 2 3 4 5 6 7 8 9 10 11} {
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 3.01 l 3.01
     select cell $name
@@ -642,23 +643,23 @@ foreach c {0 3} {
 }
 via via2 [cap_x 1 4.01] 101.3
 
-# top plates on in: metal4 bars through the outer rows, joined at the west edge and taken from
-# the in line; the middle row is reached from the west for Cinj and from the east for its last unit
-foreach r {0 2} x [list [cap_x 3 2.6] 95.7] {
+# top plates on in: metal4 bars through the rows, joined at the west edge and taken from the in
+# line; the last unit of the middle row is reached from the east, around the cinj plate
+foreach r {0 2} x [list 95.7 [cap_x 3 2.6]] {
     route m4 0.8 [list 77.4 [cap_y $r 1.705] $x [cap_y $r 1.705]]
 }
-route m4 0.8 [list 77.4 [cap_y 1 1.705] [cap_x 1 2.6] [cap_y 1 1.705]]
+route m4 0.8 [list 77.4 [cap_y 1 1.705] [cap_x 2 2.6] [cap_y 1 1.705]]
 route m4 0.8 [list [cap_x 3 1.705] [cap_y 1 1.705] 95.7 [cap_y 1 1.705]]
-route m4 0.4 [list 95.7 [cap_y 1 1.705] 95.7 [cap_y 2 1.705]]
+route m4 0.4 [list 95.7 [cap_y 0 1.705] 95.7 [cap_y 1 1.705]]
 stack 76.0 116.0 3 4
 route m4 0.6 [list 76.0 116.0 77.4 116.0 77.4 [cap_y 0 1.705]]
 
-# the dummy has both plates on the cinj plate, so that Cinj sees no in beside it, and the plate
-# leaves from the dummy east between the lower and middle rows
-rect m4 [cap_x 2 1.5] [cap_y 1 3.0] [cap_x 2 1.9] [cap_y 1 4.4]
-rect m4 [cap_x 1 3.0] [cap_y 1 4.37] [cap_x 2 0.4] [cap_y 1 4.85]
-route m4 0.4 [list [cap_x 2 1.7] [cap_y 1 1.0] [cap_x 2 1.7] [cap_y 0 5.66] 96.6 [cap_y 0 5.66]]
-tag cinj_plate m4 96.4 [cap_y 0 5.66]
+# dummy plates both on in
+rect m4 [cap_x 1 1.5] [cap_y 1 3.0] [cap_x 1 1.9] [cap_y 1 4.4]
+
+# cinj plate out east between the middle and top rows, nearer the contacts of the middle row
+route m4 0.4 [list [cap_x 2 1.7] [cap_y 1 4.6] [cap_x 2 1.7] [cap_y 1 5.4] 96.6 [cap_y 1 5.4]]
+tag cinj_plate m4 96.4 [cap_y 1 5.4]
 
 # cp: five units, bottom plates merged on metal3, top plates joined on metal4 through the
 # row gaps, which are wide enough to pass the bottom-plate contacts on metal4
