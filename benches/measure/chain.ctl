@@ -27,8 +27,9 @@ foreach edge 1 2 3
   end
 end
 
-* charge of the first strobe through the loaded preamplifier gain of 4.65 mV/fC, which is
-* 1/Cf less the finite loop gain in the shaper band
+* charge of the first strobe through the preamplifier gain of 4.97 mV/fC, 1/Cf of ten units at
+* 0.2 pF less the finite loop gain in the shaper band, so that the figure reads the Cinj to Cf
+* ratio against its design value of 1/10 as 4 fC
 let t_first = -1
 let pre_before = -1
 let pre_after = -1
@@ -39,7 +40,7 @@ if t_first > 0.1u
   meas tran pre_before find v(pre_out) at=$&before
   meas tran pre_after find v(pre_out) at=$&after
   if pre_before > 0 and pre_after > 0
-    let q_fc = (pre_before - pre_after) * 1e3 / 4.65
+    let q_fc = (pre_before - pre_after) * 1e3 / 4.97
     echo "q_fc = $&q_fc"
   end
 end

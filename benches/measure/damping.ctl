@@ -1,7 +1,7 @@
 * damping ratio from the -3 dB band of the transimpedance (iac, 1 A ac into the input node), and the
 * specification's rule Cp/(4 gm2) > Cf Rf at Rf = 100 MOhm with gm2 of M8 at the leakage of iac.
 * gm2 is read as the step of M8's gate (ncp) when the leakage moves by 2%, because M8 takes all of
-* it; Cp and Cf are the deck's reference MIM units at this corner (xcp_unit times cp_units, xcf_unit).
+* it; Cp and Cf are the deck's reference MIM units at this corner (xcp_unit times cp_units, xcf_unit times cf_units).
 .control
 save pre_out xch.xcore.xrc_ncp
 
@@ -26,7 +26,7 @@ alter iac dc = $leak
 op
 let cf = -1
 let cp = -1
-let cf = @c.xcf_unit.c1[capacitance]
+let cf = $cf_units*@c.xcf_unit.c1[capacitance]
 let cp = $cp_units*@c.xcp_unit.c1[capacitance]
 let leak = $leak
 let gate_step = $gate_high - $gate_low

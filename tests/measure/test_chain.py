@@ -97,7 +97,7 @@ class Chain(unittest.TestCase):
         self.assertAlmostEqual(figures['q_fc'], 0, delta=0.05)
 
     def test_charge_of_the_first_strobe(self):
-        for drops_mv, charge_fc in (((18.6, 40, 40), 4.0), ((9.3, 20, 20), 2.0), ((-18.6, 20, 20), -4.0)):
+        for drops_mv, charge_fc in (((19.88, 40, 40), 4.0), ((9.94, 20, 20), 2.0), ((-19.88, 20, 20), -4.0)):
             figures, _ = run(shaped([(1.0, 40)] * 3), drops_mv=drops_mv)
             self.assertAlmostEqual(figures['q_fc'], charge_fc, delta=0.02)
 

@@ -43,7 +43,7 @@ class Transimpedance(unittest.TestCase):
         self.assertTrue(failed)
 
 
-def loop_devices(gm2=100e-9, cp_side=30, cf_side=10, node='xrc_ncp'):
+def loop_devices(gm2=100e-9, cp_side=30, cf_side=10 ** 0.5, node='xrc_ncp'):
     # stand-ins with the net names of the extracted channel: M8's gate moves by the leakage over gm2,
     # and MIM units of 2 fF/um^2 as the deck's reference units; the leakage source iac drives pre_out
     return ('rin in 0 1\ngdrive 0 pre_out in 0 1\n'
@@ -62,11 +62,11 @@ def damping_circuit(resistance, capacitance, zeta, **options):
 
 
 def run_damping(circuit):
-    return run_deck(circuit, 'damping.ctl', 'set cp_units = 5\n')
+    return run_deck(circuit, 'damping.ctl', 'set cp_units = 5\nset cf_units = 10\n')
 
 
-def rule_ratio(gm2=100e-9, cp_side=30, cf_side=10):
-    return 5 * cp_side ** 2 / (4 * gm2 * cf_side ** 2 * 100e6)
+def rule_ratio(gm2=100e-9, cp_side=30, cf_side=10 ** 0.5):
+    return 5 * cp_side ** 2 / (4 * gm2 * 10 * cf_side ** 2 * 100e6)
 
 
 class SaturationMargin(unittest.TestCase):
@@ -117,7 +117,7 @@ class Damping(unittest.TestCase):
         self.assertNotIn('zeta', figures)
 
     def test_known_rule_ratio_on_both_sides_of_one(self):
-        for options in ({'gm2': 100e-9}, {'gm2': 150e-9}, {'gm2': 100e-9, 'cf_side': 12},
+        for options in ({'gm2': 100e-9}, {'gm2': 150e-9}, {'gm2': 100e-9, 'cf_side': 4},
                         {'gm2': 100e-9, 'cp_side': 25}):
             figures, failed = run_damping(damping_circuit(70e6, 0.2e-12, 1.3, **options))
             self.assertFalse(failed)
