@@ -14,7 +14,8 @@ Block diagram
             +--- iout    vsense <----+------------------+
             |   (MD, M1-M9, Cp 9 pF, |                  |
             |    start-up MSU,       |                  |
-            |    settling aid)       |                  |
+            |    settling aid,       |                  |
+            |    discharge path)     |                  |
     in -----+                        |   follower  Cd     Rd           Rs || Cs
    10 pF    +----[-  folded   ]------+-pre_out-[>]--||---/\/\---+---/\/\ || ---+
    + leak   |    [  cascode   ]  CC 0.55 pF                    |              |
@@ -24,7 +25,7 @@ Block diagram
             bias: constant-gm reference with start-up, ib_pre, ib_sh, vbl, vin_ref, vsh, pon
             test_sequencer: strobe, leak_en, busy
 
-The core (preamplifier, resistance circuit and Cf) is drawn in Magic, 184 um x 205 um, and every transistor figure of this datasheet is simulated on its extracted netlist (capacitance only). The bias block, the shaper and the injector are not drawn yet, and their figures come from their schematics with estimated wire loads.
+The core (preamplifier, resistance circuit, Cf and Cinj) is drawn in Magic, 184 um x 205 um, and every transistor figure of this datasheet is simulated on its extracted netlist (capacitance only). The bias block, the shaper and the injector are not drawn yet, and their figures come from their schematics with estimated wire loads.
 
 Ports
 -----
