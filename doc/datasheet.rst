@@ -35,7 +35,7 @@ Port                 Direction  Description and load
 ===================  =========  ==========================================================================================
 vdd, vss             supply     1.7 to 1.9 V, 0 to 70 C, about 0.52 mA at 1.8 V
 in                   input      detector node at about 0.30 V, for a detector of 5 to 15 pF whose leakage of 0 to 2 nA flows into it
-iref                 input      1 nA into the macro, from a source that cannot pull the node above vdd (a PMOS mirror)
+iref                 input      1 nA within 20% into the macro, from a source that cannot pull the node above vdd (a PMOS mirror)
 tp_step              input      test-pulse level, 25 to 400 mV above vss for 0.5 to 8 fC, through at most 1 kOhm
 test_en              input      test mode, synchronised inside
 clk, rst_n           input      sequencer clock up to 10 MHz, asynchronous reset active low
@@ -52,7 +52,9 @@ Operation
 
 A charge Q that flows into in moves pre_out down by Q/Cf (4.8 mV/fC at tt with the port load, from the model bench's fit of Cf in the sign-off run of 2026-12-23) within about 0.1 us. The resistance circuit then discharges Cf with an effective resistance Rf of about 70 MOhm, so pre_out returns to vbl with a time constant near 14 us, and the leakage loop pulls the small undershoot back over a few milliseconds. The shaper turns the step into a pulse at sh_out that peaks 1.0 us after the charge at about 9.3 mV/fC at tt and swings about 12% of its peak below the baseline (plot_pulses, 2026-12-23). Detector leakage up to 2 nA is taken out of in by M8 of the resistance circuit, whose gate the loop sets on Cp. After the leakage steps from 0 to 2 nA, pre_out saturates for about 0.3 ms, overshoots once and is back within 1 mV of its baseline in under 1 ms (baseline bench at tt, ss_hot and ss_cold, 2026-12-23).
 
-The peak of the small-signal transimpedance equals Rf. The loop can take at most iref more than the leakage out of in, so pre_out recovers from a large charge at about iref/Cf, 5 mV/us, and saturates low, 280 to 375 mV below its baseline, for a charge above about 60 fC (model bench's large-signal runs and make linearity, 2026-12-23). A charge of the other sign (out of in) is discharged in the same way.
+The peak of the small-signal transimpedance equals Rf. The resistance circuit can take at most iref more than the leakage out of in, so pre_out recovers from a charge of some tens of fC at about iref/Cf, 5 mV/us, and saturates low, 280 to 375 mV below its baseline, for a charge above about 60 fC (model bench's large-signal runs and make linearity, 2026-12-23). Once pre_out is beyond the settling aid's trip, a discharge path mirrors the aid's sense current out of in and removes a large charge within some 15 us, so the leakage loop does not wind up (see Power-up and overload). A charge of the other sign (out of in) is discharged by the resistance circuit alone.
+
+The reference current may lie anywhere in 0.8 to 1.2 nA. Rf follows 2 n UT / iref, 61 to 98 MOhm over that range and the five corners, and the leakage loop still settles within 10 mV 1 ms after a 0 to 2 nA step (rows feedback_resistance_reference and baseline_shift_reference). Note that the leakage the loop can remove, and the current of the leakage emulator, scale with iref.
 
 Electrical characteristics
 --------------------------
@@ -112,7 +114,7 @@ burst_gap    strobe period (burst_gap + 1) x 1024 clk (102.4 us to 1.64 ms at 10
 leak_on      leak_en rises at once, busy stays high 2^15 clk before the first strobe, and leak_en stays high until test_en falls
 ===========  ===============================================================================================
 
-Each rising edge of strobe injects Cinj x tp_step into in, Cinj being a MIM capacitor of about 20 fF, and its falling edge injects the opposite charge half a period later, so a burst gives one positive and one negative pulse at sh_out per strobe. With tp_step = 0.2 V the injected charge is 3.34 to 4.73 fC over the corners (row injector_charge), because the kit moves MIM capacitance per area and its edges. A tester that needs the charge to better than 20% must calibrate Cinj on an external charge. When leak_en is high the leakage emulator sources 2 x iref (1.98 to 2.09 nA over the corners and crossings) into in, as detector leakage does. The emulator is a source and not a sink because the loop can remove at most iref from in. When test_en falls, strobe and leak_en fall on the same clk edge, and busy stays high another 2^15 clk while the baseline settles. strobe and leak_en are low in reset and while test_en is low.
+Each rising edge of strobe injects Cinj x tp_step into in, Cinj being an eleventh 3.01 um unit of the Cf array (about 20 fF, one tenth of Cf), and its falling edge injects the opposite charge half a period later, so a burst gives one positive and one negative pulse at sh_out per strobe. With tp_step = 0.2 V the injected charge is 3.34 to 4.73 fC over the corners (row injector_charge), because the kit moves MIM capacitance per area and its edges. The ratio of Cinj to Cf holds within about 1% at every corner (row test_charge, which reads it through the channel as 4 fC within 5%), so the pulse height for a given tp_step is set by the ratio and not by the absolute Cinj. A tester that needs the absolute charge to better than 20% must calibrate on an external charge. When leak_en is high the leakage emulator sources 2 x iref (1.98 to 2.09 nA over the corners and crossings) into in, as detector leakage does. The emulator is a source and not a sink because the loop can remove at most iref from in. The logic reads test_en only from the second synchroniser stage. When test_en falls, strobe and leak_en fall one clk after that stage does, and busy stays high another 2^15 clk while the baseline settles. strobe and leak_en are low in reset and while test_en is low.
 
 The sequencer is synthesisable SystemVerilog and is taken through the stock OpenROAD flow on sky130_fd_sc_hd by flow/run.sh with a 10 MHz clock, input and output delays of 20 ns, the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, and a 5% derate (flow bench, 2026-12-23). It routes with no violation in 88 um x 88 um (325 cells with taps, 52 flip-flops, 42.7% utilisation), with a worst setup slack of 77.3 ns at the slow corner and a worst hold slack of 0.13 ns at the fast corner. The setup slack is set by the 20 ns input budget of rst_n's recovery check, not by the logic. Its Icarus self-test passes a reset test with no unknown output, and the sequencer bench around the model (931 checks, no failure) drives it into the channel model: every burst_count at burst_gap 0 and gaps 1, 5 and 15, the count, spacing and height of the sh_out pulses, tp_step of 0.1, 0.2 and 0.4 V, leak_on with pre_out back within 10 mV at the end of each wait, and a reset in the middle of a burst.
 

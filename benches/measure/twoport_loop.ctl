@@ -25,9 +25,16 @@ meas ac f_unity when loop_db=0 fall=1
 meas ac band_db find loop_db at=160k
 meas ac band_deg find loop_deg at=160k
 
+* A port admittance that passes near zero far below the band (pre_out with in at ac ground) can
+* turn the continuous phase by whole turns, so the phase is taken back into -180 to 180 deg at
+* 160 kHz, and the same turns come off at unity, which keeps the phase continuous between them.
+let turns = floor((band_deg + 180)/360)
+let band_deg = band_deg - 360*turns
+
 * a negative-feedback loop lags by 0 to 180 deg in band; anything else is not read as a margin
 if f_unity > 0 and band_db > -1000 and band_deg < 0 and band_deg > -180
   meas ac phase_unity find loop_deg at=f_unity
+  let phase_unity = phase_unity - 360*turns
   let pm = 180 + phase_unity
   let ugf = f_unity/1e6
   let band_gain = 10^(band_db/20)
