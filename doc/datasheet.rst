@@ -101,6 +101,29 @@ sh_out_offset             mV     at least -10, at most 10     -1.18 to 3.94 (3si
 core_feedback_resistance  MOhm   at least 40, at most 100     69.1                                  70.6                              74.5                                 66.5                                 74.5                                 66.5    74.5      core extracted
 ========================  =====  ===========================  ====================================  ================================  ===================================  ===================================  ===================================  ======  ========  ====================================================================
 
+Supply and reference
+--------------------
+
+The supply reaches the outputs as follows, for a sine on the supply behind 10 Ohm with iref delivered by a PMOS mirror from the same supply (bench psrr, extracted core, signoff run of 2026-12-23). vbl and vsh follow the supply at DC for headroom and are filtered with a corner near 200 Hz, the follower's current source has its gate filtered onto vdd, and the input pair's well sits on its own tail.
+
+===================  ===================  ===================  ===================  ===================
+Gain from vdd (dB)   1 kHz                10 kHz               100 kHz              1 MHz
+===================  ===================  ===================  ===================  ===================
+pre_out              -23.8 to -22.2       -23.2 to -21.9       -25.0 to -22.0       -26.1 to -25.1
+sh_out               -30.4 to -27.9       -38.4 to -34.7       -19.3 to -17.6       -28.4 to -23.3
+===================  ===================  ===================  ===================  ===================
+
+Each cell gives the range over the five corners. pre_out rejects the supply by at least 21.9 dB. sh_out rejects it by 17.6 to 19.3 dB near 100 kHz, where the shaper passes what reaches pre_out as signal, so 10 mV of ripple at 100 kHz reads about 1.3 mV at sh_out at ff_cold, the height of 0.14 fC. This misses the project's own row of 20 dB, and a supply that is quiet in the shaper's band is recommended.
+
+iref may lie anywhere in 0.8 to 1.2 nA (1 nA within 20%). Over that range and the five corners Rf is 60.9 to 98.3 MOhm and the baseline is back within 3.6 mV 1 ms after a 0 to 2 nA leakage step (rows feedback_resistance_reference and baseline_shift_reference). The leakage that the loop can remove and the current of the leakage emulator scale with iref.
+
+Noise
+-----
+
+The equivalent noise charge is computed from .noise at sh_out, integrated over the band and divided by the pulse height of a 4 fC charge. ngspice has no periodic noise analysis, and every figure is such an estimate. In the noise benches iref comes from an ideal current source, which is noiseless, so the noise of the user's reference is not included. Fed through a PMOS mirror of two 10 um x 10 um units from a noiseless 1 nA, the channel gave 336 e at tt against 333 e with the ideal source (a copy of the noise bench, extracted core, 2026-12-23, before the last changes of the core). With a 10 pF detector and no leakage the ENC is 315 to 375 e at the five corners (row enc). Against the detector capacitance, at tt and ss_hot (bench plot_enc, extracted core):
+
+.. include:: enc_table.rst
+
 Test mode
 ---------
 
@@ -125,12 +148,12 @@ Power-up and overload
 
 From a dead supply ramped to its level, the bias block starts in 5.2 to 6.4 us (row bias_startup) and pre_out settles within 10 mV of its operating point in 7.0 to 10.3 ms with 0 or 2 nA of leakage, and also after a 10 ms power cycle from the running state (row baseline_startup). A start-up device of the resistance circuit forces current into its cascode bias while that bias is in its zero-current state and is off in operation. During the first milliseconds the sequencer's post-reset wait holds busy high, but a tester that powers up the macro must wait 10.3 ms before it trusts the baseline.
 
-After 100 fC through 100 fF with a 1 ns edge, pre_out falls by 341 mV at tt and 350 mV at ss_cold, returns at iref/Cf and overshoots while the Cp integrator unwinds, and stays within 1 mV of its level after 1.05 ms (tt) and 1.10 ms (ss_cold). sh_out rises by 703 and 713 mV and recovers within 1 mV after 136 and 150 us (make overload, schematic of the core, 2026-12-23). The model, fitted at each corner (make linearity, 2026-12-23), recovers from 100 fC in 1.01 to 1.28 ms on pre_out and 119 to 148 us on sh_out, and its gain rises by 2.1 to 2.6% from 1 fC to 30 fC as the sensing pair saturates, with an INL of 0.28 to 0.36% over 0.5 to 30 fC. Fifty 4 fC charges at 50 kHz leave the last pulse 5 to 10% below the first, because each starts on the undershoot of those before it.
+After 1 pC through 100 fF with a 1 ns edge, pre_out is back within 10 mV of its baseline after 0.45 ms (tt) and 0.51 ms (ss_cold) with no leakage, and after 0.29 and 0.32 ms with 2 nA, and rises at most 28 to 29 mV above the baseline with no leakage and 73 to 76 mV with 2 nA (rows overload_recovery and overload_overshoot, signoff run of 2026-12-23). The discharge path takes the charge off the input within some 15 us, and the settling aid trips with it, so Cp is not wound up. After 100 fC, pre_out falls by 336 mV (tt) and 339 mV (ss_cold) and stays within 1 mV of its level after 1.17 and 1.04 ms, and sh_out rises by 682 and 695 mV and recovers within 1 mV after 137 and 153 us (make overload, extracted core, 2026-12-23). The model, fitted at each corner (make linearity, 2026-12-23, before the discharge path), recovers from 100 fC in 1.01 to 1.28 ms on pre_out and 119 to 148 us on sh_out, and its gain rises by 2.1 to 2.6% from 1 fC to 30 fC as the sensing pair saturates, with an INL of 0.28 to 0.36% over 0.5 to 30 fC. The model has no discharge path. Fifty 4 fC charges at 50 kHz leave the last pulse 5 to 10% below the first, because each starts on the undershoot of those before it.
 
 Corners, crossings and mismatch
 -------------------------------
 
-The rows are signed off at five corners: tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high), ss_hot (1.7 V, 70 C, passives high), ff_cold (1.9 V, 0 C, passives low) and ss_hot_passives_low (1.7 V, 70 C, passives low). Outside CI, each block's shortest bench was also run at seven crossings of process with supply, temperature and passives (make crossings, 2026-12-23, extracted core): ENC stays within 311 to 367 e, Rf within 73.1 to 79.5 MOhm, the baseline shift within 0.23 to 0.98 mV, the preamplifier's phase margin within 69.5 to 72.4 deg, the shaper's within 59.2 to 76.3 deg, and the chain peaks at 0.741 to 1.340 us, worst at ff, 70 C, 1.9 V with high passives. doc/design_notes.rst gives the whole table.
+The rows are signed off at five corners: tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high), ss_hot (1.7 V, 70 C, passives high), ff_cold (1.9 V, 0 C, passives low) and ss_hot_passives_low (1.7 V, 70 C, passives low). Outside CI, each block's shortest bench was also run at seven crossings of process with supply, temperature and passives (make crossings, 2026-12-23, extracted core, before the input pair's well moved to its tail, the aid's threshold rose to two iref and Cf became an array): ENC stays within 314 to 370 e, Rf within 73.1 to 79.5 MOhm, the baseline shift within 0.39 to 1.37 mV, the preamplifier's phase margin within 71.6 to 74.1 deg, the shaper's within 58.0 to 68.8 deg, and the chain peaks at 0.717 to 1.298 us, worst at ff, 70 C, 1.9 V with high passives. doc/design_notes.rst gives the whole table.
 
 Over 30 fixed-seed mismatch samples the feedback resistance spreads with a sigma of 1.8% of its mean at tt (row resistance_mismatch), the baseline shift 1 ms after the 0 to 2 nA step stays at 0.25 to 0.89 mV at ss_cold (row baseline_shift_mismatch), the sh_out baseline lies within -1.2 to +3.9 mV of 0.90 V at its mean and 3 sigma, and the pre_out baseline within -2.5 to +8.5 mV of 0.70 V. The pre_out figure misses the project's own row of 5 mV, so a user must allow 8.5 mV of pre_out offset (and the signal path keeps its headroom 45 mV below the baseline for that reason).
 
@@ -139,7 +162,7 @@ Real-number model
 
 model/channel_model.sv is a real-number SystemVerilog model of the channel that Icarus runs at a fixed step of 5 ns. It integrates the large-signal equations: the sensing pair M5/M6 as a weak-inversion pair, I5 = 2 iref / (1 + exp((v - vbl)/(n UT))) with n UT = Rf iref / 2, the charge balance Cf dv/dt = -(i_in + I6 - I8) at the input, the Cp integrator on the normalised M8 gate u, du/dt = (gm2/Cp)(I5 - iref)/iref with I8 = iref exp(u), the settling aid that adds iref into Cp while pre_out is more than 0.3 V below vbl, the limit of pre_out, the preamplifier's closed-loop pole, and the shaper as a CR and an RC section with the amplifier's delay. For small signals it reduces to V/I = -sRf/(s²CfRf + s + gm2/Cp). Its inputs are strobe, leak_en, tp_step and the detector current i_in, and its outputs pre_out and sh_out.
 
-The model bench fits the parameters at each corner from block runs of that corner: the ac transimpedance of the drawn core with its bias from the bench (Rf, Cf with the loop-gain error, gm2/Cp and the closed-loop pole), its large-signal recovery after 40 fC and 100 fC (the pair's saturation current and the lowest pre_out), and the ac response of the shaper with its bias from the bench (gain, the two time constants and the delay). It then compares the model with a 4 fC run of the whole channel and gives the model exactly the charge that this run injects. The bench writes the parameters into model_parameters.txt in its run folder (build/signoff/channel/spec/model/CORNER/), from which a simulation can take them as overrides of the model's parameters. The defaults in the model are the fit at tt.
+The model bench fits the parameters at each corner from block runs of that corner: the ac transimpedance of the drawn core with its bias from the bias block at the corner (Rf, Cf with the loop-gain error, gm2/Cp and the closed-loop pole), its large-signal recovery after 40 fC and 100 fC (the pair's saturation current and the lowest pre_out), and the ac response of the shaper with its bias from the bias block (gain, the two time constants and the delay). It then compares the model with a 4 fC run of the whole channel and gives the model exactly the charge that this run injects. The bench writes the parameters into model_parameters.txt in its run folder (build/signoff/channel/spec/model/CORNER/), from which a simulation can take them as overrides of the model's parameters. The defaults in the model are the fit at tt.
 
 The fitted parameters of the sign-off run of 2026-12-23, printed by ``python3 doc/results_table.py --model`` from the model bench's run folders, are:
 
@@ -153,7 +176,7 @@ ff_cold              66.62      0.182    3.215          36.21             0.9396
 ss_hot_passives_low  74.74      0.1814   2.725          44.23             0.9919             0.3459              -5.563       0.7334   0.7334   21.17
 ===================  =========  =======  =============  ================  =================  ==================  ===========  =======  =======  ==========
 
-At every corner the model's 4 fC peak is within 1.03% of the transistors' and its INL from 0.5 to 8 fC is at most 0.12%. The transimpedance fit follows the extracted core within 1.5 to 1.8% rms from 100 Hz to 2 MHz and the shaper fit within 0.2% of its peak. The bias block and the top-level wiring are not part of the block runs, so a slip there shows in the agreement: with vbl and vin_ref swapped at the core's instance the model misses the transistors by 549% at tt (planted fault core_references_swapped).
+At every corner the model's 4 fC peak is within MODEL_AGREE of the transistors' and its INL from 0.5 to 8 fC is at most MODEL_INL (signoff run of 2026-12-23). The transimpedance fit follows the extracted core within 1.5 to 1.8% rms from 100 Hz to 2 MHz and the shaper fit within 0.2% of its peak. The top-level wiring is not part of the block runs, so a slip there shows in the agreement: with vbl and vin_ref swapped at the core's instance the model misses the transistors by hundreds of percent (planted fault core_references_swapped). A slip inside a fitted block moves the fit: with the shaper follower drawn 2 um long where 0.2 um is meant, the fitted shaper gain at ss_cold falls to a quarter and the model misses the whole channel by 31% (planted fault follower_length_slip, model bench on a patched copy, 2026-12-23).
 
 Curves
 ------
