@@ -50,56 +50,64 @@ busy                 output     high while a burst or a settling wait is in prog
 Operation
 ---------
 
-A charge Q that flows into in moves pre_out down by Q/Cf (4.8 mV/fC at tt with the port load, from the model bench's fit of Cf in the sign-off run of 2026-12-23) within about 0.1 us. The resistance circuit then discharges Cf with an effective resistance Rf of about 70 MOhm, so pre_out returns to vbl with a time constant near 14 us, and the leakage loop pulls the small undershoot back over a few milliseconds. The shaper turns the step into a pulse at sh_out that peaks 1.0 us after the charge at about 9.3 mV/fC at tt and swings about 12% of its peak below the baseline (plot_pulses, 2026-12-23). Detector leakage up to 2 nA is taken out of in by M8 of the resistance circuit, whose gate the loop sets on Cp. After the leakage steps from 0 to 2 nA, pre_out saturates for about 0.3 ms, overshoots once and is back within 1 mV of its baseline in under 1 ms (baseline bench at tt, ss_hot and ss_cold, 2026-12-23).
+A charge Q that flows into in moves pre_out down by Q/Cf (4.8 mV/fC at tt with the port load, from the model bench's fit of Cf in the sign-off run of 2026-12-23) within about 0.1 us. The resistance circuit then discharges Cf with an effective resistance Rf of about 70 MOhm, so pre_out returns to vbl with a time constant near 14 us, and the leakage loop pulls the small undershoot back over a few milliseconds. The shaper turns the step into a pulse at sh_out that peaks 0.98 us after the charge at about 9.3 mV/fC at tt and swings about 11% of its peak below the baseline (plot_pulses, 2026-12-23). Detector leakage up to 2 nA is taken out of in by M8 of the resistance circuit, whose gate the loop sets on Cp. After the leakage steps from 0 to 2 nA, pre_out falls to 0.30 to 0.40 V, where the discharge path carries the part of the leakage that M8 does not yet sink, and it is back within 1 mV of its final level 0.54 to 0.90 ms after the step (baseline bench at tt, ss_hot and ss_cold, make plots, 2026-12-23).
 
 The peak of the small-signal transimpedance equals Rf. The resistance circuit can take at most iref more than the leakage out of in, so pre_out recovers from a charge of some tens of fC at about iref/Cf, 5 mV/us, and saturates low, 280 to 375 mV below its baseline, for a charge above about 60 fC (model bench's large-signal runs and make linearity, 2026-12-23). Once pre_out is beyond the settling aid's trip, a discharge path mirrors the aid's sense current out of in and removes a large charge within some 15 us, so the leakage loop does not wind up (see Power-up and overload). A charge of the other sign (out of in) is discharged by the resistance circuit alone.
-
-The reference current may lie anywhere in 0.8 to 1.2 nA. Rf follows 2 n UT / iref, 61 to 98 MOhm over that range and the five corners, and the leakage loop still settles within 10 mV 1 ms after a 0 to 2 nA step (rows feedback_resistance_reference and baseline_shift_reference). Note that the leakage the loop can remove, and the current of the leakage emulator, scale with iref.
 
 Electrical characteristics
 --------------------------
 
-The table was printed by ``python3 doc/results_table.py --rst`` from the runs of ``signoff run signoff/channel.toml`` (SIGNOFF OPEN, open only on pre_out_offset) and ``signoff run signoff/core.toml`` (SIGNOFF PASS) of 2026-12-23 in CI's clean clone. In every channel row the core is its extracted netlist and the bias block, shaper and injector are their schematics. shaper_inl and model_agreement come from the real-number model fitted at that corner, the sequencer rows from its RTL in Icarus and from the routed sequencer in OpenSTA. The rows up to sequencer_hold_slack and core_feedback_resistance hold the specification's locked limits, and the rows from input_node_level to sh_out_offset are the project's own. A mismatch figure stands in the column of the corner where it runs. Least and greatest are taken over every corner and sample of the row.
+The table was printed by ``python3 doc/results_table.py --rst`` from the runs of ``signoff run signoff/channel.toml`` (SIGNOFF OPEN, open only on pre_out_offset and supply_rejection_sh_out, which signoff/pending lists) and ``signoff run signoff/core.toml`` (SIGNOFF PASS) of 2026-12-23 in CI's clean clone of the channel with the repairs. In every channel row the core is its extracted netlist and the bias block, shaper and injector are their schematics. shaper_inl and model_agreement come from the real-number model fitted at that corner, the sequencer rows from its RTL in Icarus and from the routed sequencer in OpenSTA. The rows up to sequencer_hold_slack and core_feedback_resistance hold the specification's locked limits, and the rows from input_node_level to supply_rejection_sh_out are the project's own. A mismatch figure stands in the column of the corner where it runs. Least and greatest are taken over every corner and sample of the row.
 
-========================  =====  ===========================  ====================================  ================================  ===================================  ===================================  ===================================  ======  ========  ====================================================================
-Row                       Unit   Limit                        tt                                    ss_cold                           ss_hot                               ff_cold                              ss_hot_passives_low                  Least   Greatest  Netlist
-========================  =====  ===========================  ====================================  ================================  ===================================  ===================================  ===================================  ======  ========  ====================================================================
-enc                       e rms  at most 500                  332                                   327                               366                                  307                                  348                                  307     366       core extracted, other blocks schematic
-enc_stretch (stretch)     e rms  at most 350                  332                                   327                               366                                  307                                  348                                  307     366       core extracted, other blocks schematic
-baseline_shift            mV     at most 10                   0.389                                 0.29                              0.364                                0.478                                0.846                                0.29    0.846     core extracted, other blocks schematic
-feedback_resistance       MOhm   at least 40, at most 100     74                                    74                                79.2                                 71.8                                 79.5                                 71.8    79.5      core extracted, other blocks schematic
-resistance_mismatch              at most 0.08                 0.0178 (sigma/mean of 30 samples)                                                                                                                                                      0.0178  0.0178    core extracted, other blocks schematic
-shaper_inl                %      at most 1                    0.0976                                0.0959                            0.0724                               0.118                                0.0806                               0.0724  0.118     model fitted from block runs, core extracted, other blocks schematic
-preamp_phase_margin       deg    at least 55                  69.9                                  68.7                              69.8                                 70.3                                 72.4                                 68.7    72.4      core extracted, other blocks schematic
-supply_power              mW     at most 1                    0.927                                                                                                                                                                                  0.927   0.927     core extracted, other blocks schematic
-pulse_peak_time_typical   us     at least 0.95, at most 1.05  1.01                                                                                                                                                                                   1.01    1.01      core extracted, other blocks schematic
-pulse_peak_time           us     at least 0.65, at most 1.35  1.01                                  1.23                              1.27                                 0.782                                0.765                                0.765   1.27      core extracted, other blocks schematic
-shaper_phase_margin       deg    at least 55                  63.9                                  61.4                              65.8                                 65.1                                 67.7                                 61.4    67.7      core extracted, other blocks schematic
-leakage_loop_damping             at least 1                   1.38                                  1.33                              1.39                                 1.36                                 1.42                                 1.33    1.42      core extracted, other blocks schematic
-bias_startup              us     at most 20                   5.78                                  6.3                               6.35                                 5.16                                 5.37                                 5.16    6.35      core extracted, other blocks schematic
-baseline_startup          ms     at most 20                   7.84 to 9.17 (ileak=0 and ileak=2n)   9 to 10.3 (ileak=0 and ileak=2n)  7.48 to 8.31 (ileak=0 and ileak=2n)  8.12 to 9.68 (ileak=0 and ileak=2n)  7.04 to 8.35 (ileak=0 and ileak=2n)  7.04    10.3      core extracted, other blocks schematic
-model_agreement           %      at most 5                    0.1                                   0.0316                            0.0768                               0.216                                1.03                                 0.0316  1.03      model fitted from block runs, core extracted, other blocks schematic
-sequencer_bench                  at most 0                    0                                                                                                                                                                                      0       0         RTL in Icarus
-sequencer_reset                  at most 0                    0                                                                                                                                                                                      0       0         RTL in Icarus
-sequencer_route                  at most 0                    0                                                                                                                                                                                      0       0         routed sequencer in OpenSTA
-sequencer_setup_slack     ns     at least 0                   77.3                                                                                                                                                                                   77.3    77.3      routed sequencer in OpenSTA
-sequencer_hold_slack      ns     at least 0                   0.134                                                                                                                                                                                  0.134   0.134     routed sequencer in OpenSTA
-input_node_level          V      at least 0.27, at most 0.35  0.307                                 0.299                             0.296                                0.318                                0.304                                0.296   0.318     core extracted, other blocks schematic
-tail_headroom             V      at least 0.2                 0.436                                 0.316                             0.418                                0.476                                0.388                                0.316   0.476     core extracted, other blocks schematic
-m4_headroom               V      at least 0.15                0.351                                 0.231                             0.356                                0.373                                0.341                                0.231   0.373     core extracted, other blocks schematic
-cp_rule                          at least 1                   1.32                                  1.24                              1.45                                 1.24                                 1.49                                 1.24    1.49      core extracted, other blocks schematic
-baseline_shift_mismatch   mV     at most 10                                                         0.252 to 0.888 (30 samples)                                                                                                                      0.252   0.888     core extracted, other blocks schematic
-saturation_margin         V      at least 0                   0.0581                                0.0615                            0.0625                               0.0545                               0.0591                               0.0545  0.0625    core extracted, other blocks schematic
-saturation_margin_low     V      at least 0                   0.0559                                0.0606                            0.0608                               0.0518                               0.0557                               0.0518  0.0608    core extracted, other blocks schematic
-test_charge               fC     at least 3.4, at most 4.6    3.94                                  4.13                              4.13                                 3.75                                 3.71                                 3.71    4.13      core extracted, other blocks schematic
-injector_charge           fC     at least 3.2, at most 4.8    3.99                                  4.73                              4.73                                 3.34                                 3.34                                 3.34    4.73      core extracted, other blocks schematic
-leakage_emulator_on       nA     at least 1.6, at most 2.4    2.04                                  1.99                              2.05                                 2.05                                 2.05                                 1.99    2.05      core extracted, other blocks schematic
-leakage_emulator_off      pA     at most 50                   1.54                                  1.42                              1.49                                 1.67                                 1.49                                 1.42    1.67      core extracted, other blocks schematic
-detector_gain_change      %      at most 3                    0.258                                 0.14                              0.406                                0.239                                1.07                                 0.14    1.07      core extracted, other blocks schematic
-pre_out_offset            mV     at least -5, at most 5       -2.52 to 8.49 (3sigma of 30 samples)                                                                                                                                                   -2.52   8.49      core extracted, other blocks schematic
-sh_out_offset             mV     at least -10, at most 10     -1.18 to 3.94 (3sigma of 30 samples)                                                                                                                                                   -1.18   3.94      core extracted, other blocks schematic
-core_feedback_resistance  MOhm   at least 40, at most 100     69.1                                  70.6                              74.5                                 66.5                                 74.5                                 66.5    74.5      core extracted
-========================  =====  ===========================  ====================================  ================================  ===================================  ===================================  ===================================  ======  ========  ====================================================================
+.. generated by python3 doc/results_table.py --rst from build/signoff/*/spec/values.csv;
+   do not edit by hand
+
+=============================  =====  ===========================  ========================================  =======================================  =======================================  ========================================  ========================================  ======  ========  ====================================================================
+Row                            Unit   Limit                        tt                                        ss_cold                                  ss_hot                                   ff_cold                                   ss_hot_passives_low                       Least   Greatest  Netlist                                                             
+=============================  =====  ===========================  ========================================  =======================================  =======================================  ========================================  ========================================  ======  ========  ====================================================================
+enc                            e rms  at most 500                  340                                       335                                      375                                      315                                       355                                       315     375       core extracted, other blocks schematic                              
+enc_stretch (stretch)          e rms  at most 350                  340                                       335                                      375                                      315                                       355                                       315     375       core extracted, other blocks schematic                              
+baseline_shift                 mV     at most 10                   0.528                                     0.875                                    1.2                                      0.475                                     0.576                                     0.475   1.2       core extracted, other blocks schematic                              
+feedback_resistance            MOhm   at least 40, at most 100     73.9                                      74                                       79.2                                     71.8                                      79.4                                      71.8    79.4      core extracted, other blocks schematic                              
+resistance_mismatch                   at most 0.08                 0.0241 (sigma/mean of 30 samples)                                                                                                                                                                               0.0241  0.0241    core extracted, other blocks schematic                              
+shaper_inl                     %      at most 1                    0.0959                                    0.0866                                   0.0645                                   0.126                                     0.126                                     0.0645  0.126     model fitted from block runs, core extracted, other blocks schematic
+preamp_phase_margin            deg    at least 55                  71.6                                      70.1                                     71                                       72.4                                      74.1                                      70.1    74.1      core extracted, other blocks schematic                              
+supply_power                   mW     at most 1                    0.945                                                                                                                                                                                                           0.945   0.945     core extracted, other blocks schematic                              
+pulse_peak_time_typical        us     at least 0.95, at most 1.05  0.98                                                                                                                                                                                                            0.98    0.98      core extracted, other blocks schematic                              
+pulse_peak_time                us     at least 0.65, at most 1.35  0.98                                      1.19                                     1.23                                     0.761                                     0.742                                     0.742   1.23      core extracted, other blocks schematic                              
+shaper_phase_margin            deg    at least 55                  63.4                                      58.7                                     64.3                                     64.7                                      66.9                                      58.7    66.9      core extracted, other blocks schematic                              
+leakage_loop_damping                  at least 1                   1.39                                      1.31                                     1.37                                     1.39                                      1.45                                      1.31    1.45      core extracted, other blocks schematic                              
+bias_startup                   us     at most 20                   5.78                                      6.3                                      6.35                                     5.16                                      5.37                                      5.16    6.35      core extracted, other blocks schematic                              
+baseline_startup               ms     at most 20                   3.64 to 5.29 (ileak=0 and ileak=2n)       4.88 to 7.12 (ileak=0 and ileak=2n)      3.55 to 6.11 (ileak=0 and ileak=2n)      4.08 to 5.49 (ileak=0 and ileak=2n)       3.24 to 5.05 (ileak=0 and ileak=2n)       3.24    7.12      core extracted, other blocks schematic                              
+model_agreement                %      at most 5                    0.0837                                    0.278                                    0.158                                    0.107                                     0.673                                     0.0837  0.673     model fitted from block runs, core extracted, other blocks schematic
+sequencer_bench                       at most 0                    0                                                                                                                                                                                                               0       0         RTL in Icarus                                                       
+sequencer_reset                       at most 0                    0                                                                                                                                                                                                               0       0         RTL in Icarus                                                       
+sequencer_route                       at most 0                    0                                                                                                                                                                                                               0       0         routed sequencer in OpenSTA                                         
+sequencer_setup_slack          ns     at least 0                   77.3                                                                                                                                                                                                            77.3    77.3      routed sequencer in OpenSTA                                         
+sequencer_hold_slack           ns     at least 0                   0.121                                                                                                                                                                                                           0.121   0.121     routed sequencer in OpenSTA                                         
+input_node_level               V      at least 0.27, at most 0.35  0.307                                     0.299                                    0.296                                    0.318                                     0.304                                     0.296   0.318     core extracted, other blocks schematic                              
+tail_headroom                  V      at least 0.2                 0.541                                     0.393                                    0.522                                    0.586                                     0.486                                     0.393   0.586     core extracted, other blocks schematic                              
+m4_headroom                    V      at least 0.15                0.351                                     0.231                                    0.356                                    0.373                                     0.341                                     0.231   0.373     core extracted, other blocks schematic                              
+cp_rule                               at least 1                   1.36                                      1.22                                     1.43                                     1.33                                      1.6                                       1.22    1.6       core extracted, other blocks schematic                              
+baseline_shift_mismatch        mV     at most 10                                                             0.0261 to 1.02 (30 samples)                                                                                                                                           0.0261  1.02      core extracted, other blocks schematic                              
+saturation_margin              V      at least 0                   0.0607                                    0.0646                                   0.0654                                   0.0568                                    0.0624                                    0.0568  0.0654    core extracted, other blocks schematic                              
+saturation_margin_low          V      at least 0                   0.0587                                    0.064                                    0.0639                                   0.0543                                    0.0575                                    0.0543  0.064     core extracted, other blocks schematic                              
+feedback_resistance_reference  MOhm   at least 40, at most 100     62.4 to 91.1 (iref=0.8n and iref=1.2n)    62.7 to 90.7 (iref=0.8n and iref=1.2n)   66.6 to 98 (iref=0.8n and iref=1.2n)     60.9 to 88 (iref=0.8n and iref=1.2n)      66.8 to 98.3 (iref=0.8n and iref=1.2n)    60.9    98.3      core extracted, other blocks schematic                              
+baseline_shift_reference       mV     at most 10                   0.342 to 0.935 (iref=0.8n and iref=1.2n)  0.406 to 3.54 (iref=0.8n and iref=1.2n)  0.711 to 2.81 (iref=0.8n and iref=1.2n)  0.421 to 0.484 (iref=0.8n and iref=1.2n)  0.475 to 0.665 (iref=0.8n and iref=1.2n)  0.342   3.54      core extracted, other blocks schematic                              
+overload_overshoot             mV     at most 100                  27.9 to 72.8 (ileak=0 and ileak=2n)       29.5 to 76.4 (ileak=0 and ileak=2n)                                                                                                                                   27.9    76.4      core extracted, other blocks schematic                              
+overload_recovery              ms     at most 1.5                  0.292 to 0.452 (ileak=0 and ileak=2n)     0.321 to 0.512 (ileak=0 and ileak=2n)                                                                                                                                 0.292   0.512     core extracted, other blocks schematic                              
+fold_branch_spread                    at most 0.1666                                                         0.118 (sigma/mean of 30 samples)                                                                                                                                      0.118   0.118     core extracted, other blocks schematic                              
+test_charge                    fC     at least 3.8, at most 4.2    4.04                                      4.04                                     4.04                                     4.05                                      4.01                                      4.01    4.05      core extracted, other blocks schematic                              
+injector_charge                fC     at least 3.2, at most 4.8    3.99                                      4.73                                     4.73                                     3.34                                      3.34                                      3.34    4.73      core extracted, other blocks schematic                              
+leakage_emulator_on            nA     at least 1.6, at most 2.4    2.04                                      1.99                                     2.05                                     2.05                                      2.05                                      1.99    2.05      core extracted, other blocks schematic                              
+leakage_emulator_off           pA     at most 50                   1.54                                      1.42                                     1.49                                     1.67                                      1.49                                      1.42    1.67      core extracted, other blocks schematic                              
+detector_gain_change           %      at most 3                    0.402                                     0.422                                    0.193                                    0.528                                     0.336                                     0.193   0.528     core extracted, other blocks schematic                              
+pre_out_offset                 mV     at least -5, at most 5       -3.66 to 8.27 (3sigma of 30 samples)                                                                                                                                                                            -3.66   8.27      core extracted, other blocks schematic                              
+sh_out_offset                  mV     at least -10, at most 10     -4.43 to 3.86 (3sigma of 30 samples)                                                                                                                                                                            -4.43   3.86      core extracted, other blocks schematic                              
+supply_rejection_pre_out       dB     at most -20                  -22.7                                     -22.8                                    -23.2                                    -22                                       -21.9                                     -23.2   -21.9     core extracted, other blocks schematic                              
+supply_rejection_sh_out        dB     at most -20                  -17.9                                     -18.9                                    -19.3                                    -17.6                                     -18.4                                     -19.3   -17.6     core extracted, other blocks schematic                              
+core_feedback_resistance       MOhm   at least 40, at most 100     69.1                                      70.6                                     74.5                                     66.5                                      74.5                                      66.5    74.5      core extracted                                                      
+=============================  =====  ===========================  ========================================  =======================================  =======================================  ========================================  ========================================  ======  ========  ====================================================================
 
 Supply and reference
 --------------------
@@ -155,7 +163,7 @@ Corners, crossings and mismatch
 
 The rows are signed off at five corners: tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high), ss_hot (1.7 V, 70 C, passives high), ff_cold (1.9 V, 0 C, passives low) and ss_hot_passives_low (1.7 V, 70 C, passives low). Outside CI, each block's shortest bench was also run at seven crossings of process with supply, temperature and passives (make crossings, 2026-12-23, extracted core, before the input pair's well moved to its tail, the aid's threshold rose to two iref and Cf became an array): ENC stays within 314 to 370 e, Rf within 73.1 to 79.5 MOhm, the baseline shift within 0.39 to 1.37 mV, the preamplifier's phase margin within 71.6 to 74.1 deg, the shaper's within 58.0 to 68.8 deg, and the chain peaks at 0.717 to 1.298 us, worst at ff, 70 C, 1.9 V with high passives. doc/design_notes.rst gives the whole table.
 
-Over 30 fixed-seed mismatch samples the feedback resistance spreads with a sigma of 1.8% of its mean at tt (row resistance_mismatch), the baseline shift 1 ms after the 0 to 2 nA step stays at 0.25 to 0.89 mV at ss_cold (row baseline_shift_mismatch), the sh_out baseline lies within -1.2 to +3.9 mV of 0.90 V at its mean and 3 sigma, and the pre_out baseline within -2.5 to +8.5 mV of 0.70 V. The pre_out figure misses the project's own row of 5 mV, so a user must allow 8.5 mV of pre_out offset (and the signal path keeps its headroom 45 mV below the baseline for that reason).
+Over 30 fixed-seed mismatch samples the feedback resistance spreads with a sigma of 2.4% of its mean at tt (row resistance_mismatch), the baseline shift 1 ms after the 0 to 2 nA step stays at 0.03 to 1.02 mV at ss_cold (row baseline_shift_mismatch), the folded-cascode branch current spreads with a sigma of 11.8% of its mean at ss_cold (row fold_branch_spread), the sh_out baseline lies within -4.4 to +3.9 mV of 0.90 V at its mean and 3 sigma, and the pre_out baseline within -3.7 to +8.3 mV of 0.70 V (signoff run of 2026-12-23). The pre_out figure misses the project's own row of 5 mV, so a user must allow 8.3 mV of pre_out offset (and the signal path keeps its headroom 45 mV below the baseline for that reason).
 
 Real-number model
 -----------------
@@ -166,17 +174,20 @@ The model bench fits the parameters at each corner from block runs of that corne
 
 The fitted parameters of the sign-off run of 2026-12-23, printed by ``python3 doc/results_table.py --model`` from the model bench's run folders, are:
 
+.. generated by python3 doc/results_table.py --model from
+   build/signoff/channel/spec/model/CORNER/model_parameters.txt; do not edit by hand
+
 ===================  =========  =======  =============  ================  =================  ==================  ===========  =======  =======  ==========
 Corner               Rf (MOhm)  Cf (pF)  gm2/Cp (1/ms)  preamp pole (ns)  pair current (nA)  lowest pre_out (V)  shaper gain  CR (us)  RC (us)  delay (ns)
 ===================  =========  =======  =============  ================  =================  ==================  ===========  =======  =======  ==========
-tt                   69.2       0.2076   2.65           36.25             0.9428             0.3665              -5.55        0.9791   0.9791   22.51
-ss_cold              70.67      0.2355   2.35           31.28             0.844              0.3864              -5.561       1.194    1.194    24.15
-ss_hot               74.6       0.2356   2.169          37.94             0.9332             0.4179              -5.568       1.24     1.24     25.87
-ff_cold              66.62      0.182    3.215          36.21             0.9396             0.3192              -5.529       0.7546   0.7546   19.89
-ss_hot_passives_low  74.74      0.1814   2.725          44.23             0.9919             0.3459              -5.563       0.7334   0.7334   21.17
+tt                   69.26      0.2067   2.64           36.36             0.9402             0.3686              -5.543       0.9459   0.9459   21.86     
+ss_cold              70.54      0.2422   2.347          38.35             0.8492             0.3439              -5.525       1.161    1.161    25.52     
+ss_hot               74.4       0.243    2.169          39.26             0.9411             0.4012              -5.554       1.2      1.2      25.62     
+ff_cold              66.9       0.175    3.185          32.83             0.9312             0.3523              -5.542       0.7257   0.7257   18.33     
+ss_hot_passives_low  74.74      0.1766   2.719          33.84             0.748              0.4251              -5.594       0.7022   0.7022   17.76     
 ===================  =========  =======  =============  ================  =================  ==================  ===========  =======  =======  ==========
 
-At every corner the model's 4 fC peak is within MODEL_AGREE of the transistors' and its INL from 0.5 to 8 fC is at most MODEL_INL (signoff run of 2026-12-23). The transimpedance fit follows the extracted core within 1.5 to 1.8% rms from 100 Hz to 2 MHz and the shaper fit within 0.2% of its peak. The top-level wiring is not part of the block runs, so a slip there shows in the agreement: with vbl and vin_ref swapped at the core's instance the model misses the transistors by hundreds of percent (planted fault core_references_swapped). A slip inside a fitted block moves the fit: with the shaper follower drawn 2 um long where 0.2 um is meant, the fitted shaper gain at ss_cold falls to a quarter and the model misses the whole channel by 31% (planted fault follower_length_slip, model bench on a patched copy, 2026-12-23).
+At every corner the model's 4 fC peak is within 0.67% of the transistors' and its INL from 0.5 to 8 fC is at most 0.13% (signoff run of 2026-12-23). The transimpedance fit follows the extracted core within 1.5 to 1.8% rms from 100 Hz to 2 MHz and the shaper fit within 0.2% of its peak. The top-level wiring is not part of the block runs, so a slip there shows in the agreement: with vbl and vin_ref swapped at the core's instance the model misses the transistors by hundreds of percent (planted fault core_references_swapped). A slip inside a fitted block moves the fit: with the shaper follower drawn 2 um long where 0.2 um is meant, the fitted shaper gain at ss_cold falls to a quarter and the model misses the whole channel by 31% (planted fault follower_length_slip, model bench on a patched copy, 2026-12-23).
 
 Curves
 ------
@@ -185,7 +196,7 @@ The plots were drawn by ``make plots`` (doc/plots.py) from runs that it started 
 
 .. figure:: pulse_shapes.png
 
-   sh_out less its baseline for 0.5, 1, 2, 4 and 8 fC into the input at tt, whole channel with a 10 pF detector (bench plot_pulses). Each pulse peaks 1.0 us after the charge at about 9.3 mV/fC.
+   sh_out less its baseline for 0.5, 1, 2, 4 and 8 fC into the input at tt, whole channel with a 10 pF detector (bench plot_pulses). Each pulse peaks 0.98 us after the charge at about 9.3 mV/fC and swings about 11% of its peak below the baseline afterwards.
 
 .. figure:: transimpedance.png
 
@@ -193,11 +204,11 @@ The plots were drawn by ``make plots`` (doc/plots.py) from runs that it started 
 
 .. figure:: leakage_step.png
 
-   pre_out after the detector leakage steps from 0 to 2 nA at tt, ss_hot and ss_cold (bench baseline). pre_out dips to 0.27 to 0.35 V, overshoots once and settles within 1 mV in under 1 ms.
+   pre_out after the detector leakage steps from 0 to 2 nA at tt, ss_hot and ss_cold (bench baseline). pre_out dips to 0.30 to 0.40 V, where the discharge path holds it, and settles within 1 mV of its final level 0.54 to 0.90 ms after the step.
 
 .. figure:: enc.png
 
-   Equivalent noise charge with no leakage for detector capacitances of 2 to 20 pF at tt and ss_hot (bench plot_enc), from .noise at sh_out over the 4 fC pulse height: 228 to 532 e rms at tt and 262 to 573 e rms at ss_hot, 332 and 366 e rms at 10 pF. ngspice has no periodic noise analysis, and the figure is an estimate from .noise.
+   Equivalent noise charge with no leakage for detector capacitances of 2 to 20 pF at tt and ss_hot (bench plot_enc), from .noise at sh_out over the 4 fC pulse height: 231 to 556 e rms at tt and 266 to 599 e rms at ss_hot, 340 and 375 e rms at 10 pF (the table under Noise gives each point). ngspice has no periodic noise analysis, and the figure is an estimate from .noise.
 
 .. figure:: core_layout.png
 
@@ -206,4 +217,4 @@ The plots were drawn by ``make plots`` (doc/plots.py) from runs that it started 
 Limitations
 -----------
 
-The bias block, the shaper and the injector are not drawn, and their figures hold for schematics with estimated wire loads. The pre_out baseline spreads by more than the project's 5 mV row. The equivalent noise charge meets the specification's 500 e at every corner and crossing but misses the stretch goal of 350 e at ss_hot (366 e). The injected test charge follows the kit's MIM corners by up to 20%. The model's settling-aid threshold, its upper limit of pre_out and the emulator current are design values and are not fitted.
+The bias block, the shaper and the injector are not drawn, and their figures hold for schematics with estimated wire loads. The pre_out baseline spreads by more than the project's 5 mV row. sh_out rejects supply ripple near 100 kHz by 17.6 to 19.3 dB, short of the project's own 20 dB. The equivalent noise charge meets the specification's 500 e at every corner and crossing but misses the stretch goal of 350 e at ss_hot (375 e) and ss_hot_passives_low (355 e). The injected test charge follows the kit's MIM corners by up to 20%, while its ratio to Cf holds within about 1%. The model's settling-aid threshold, its upper limit of pre_out and the emulator current are design values and are not fitted, and the model has no discharge path, so its recovery from charges above some 60 fC is slower than the transistors'.
