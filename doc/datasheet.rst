@@ -154,7 +154,7 @@ With leak_on set, the whole channel (make leak-on, extracted core, 2026-12-23) l
 Power-up and overload
 ---------------------
 
-From a dead supply ramped to its level, the bias block starts in 5.2 to 6.4 us (row bias_startup) and pre_out settles within 10 mV of its operating point in 7.0 to 10.3 ms with 0 or 2 nA of leakage, and also after a 10 ms power cycle from the running state (row baseline_startup). A start-up device of the resistance circuit forces current into its cascode bias while that bias is in its zero-current state and is off in operation. During the first milliseconds the sequencer's post-reset wait holds busy high, but a tester that powers up the macro must wait 10.3 ms before it trusts the baseline.
+From a dead supply ramped to its level, the bias block starts in 5.2 to 6.4 us (row bias_startup) and pre_out settles within 10 mV of its operating point in 3.2 to 7.1 ms with 0 or 2 nA of leakage, and also after a 10 ms power cycle from the running state (row baseline_startup, signoff run of 2026-12-23). The discharge path holds the input node while pre_out is low at power-up, which keeps the leakage loop from winding up and shortened the start-up from 7.0 to 10.3 ms. A start-up device of the resistance circuit forces current into its cascode bias while that bias is in its zero-current state and is off in operation. During the first milliseconds the sequencer's post-reset wait holds busy high, but a tester that powers up the macro must wait 7.1 ms before it trusts the baseline.
 
 After 1 pC through 100 fF with a 1 ns edge, pre_out is back within 10 mV of its baseline after 0.45 ms (tt) and 0.51 ms (ss_cold) with no leakage, and after 0.29 and 0.32 ms with 2 nA, and rises at most 28 to 29 mV above the baseline with no leakage and 73 to 76 mV with 2 nA (rows overload_recovery and overload_overshoot, signoff run of 2026-12-23). The discharge path takes the charge off the input within some 15 us, and the settling aid trips with it, so Cp is not wound up. After 100 fC, pre_out falls by 336 mV (tt) and 339 mV (ss_cold) and stays within 1 mV of its level after 1.17 and 1.04 ms, and sh_out rises by 682 and 695 mV and recovers within 1 mV after 137 and 153 us (make overload, extracted core, 2026-12-23). The model, fitted at each corner (make linearity, 2026-12-23, before the discharge path), recovers from 100 fC in 1.01 to 1.28 ms on pre_out and 119 to 148 us on sh_out, and its gain rises by 2.1 to 2.6% from 1 fC to 30 fC as the sensing pair saturates, with an INL of 0.28 to 0.36% over 0.5 to 30 fC. The model has no discharge path. Fifty 4 fC charges at 50 kHz leave the last pulse 5 to 10% below the first, because each starts on the undershoot of those before it.
 
