@@ -14,6 +14,10 @@ vtest test_en_a 0 pwl(0 0 5u 0 5.001u {vdd})
 acontrol [rst_a test_en_a] [rst_n test_en] pin_in
 .model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 
+* breakpoints across the third pulse, whose strobe rises near 3.4827 ms
+.param grid_from=3.482m grid_step=2n
+vgrid grid 0 pulse(0 1m {grid_from} {grid_step} {grid_step} {grid_step} {4 * grid_step})
+
 * burst_count 3, burst_gap 0, leak_on 0
 ahigh high tie_high
 alow low tie_low
@@ -27,9 +31,11 @@ xsequencer clk rst_n test_en low low high high low low low low low
 set num_threads=1
 save vdd strobe pre_out sh_out
 
-* Steps are held to 100 ns everywhere, because the default tolerances take 250 ns steps
-* across a pulse and put its peak 35 ns late. A tighter reltol is no way out: every rejected
-* step rewinds time under d_cosim, which Icarus refuses with a time reversal error.
+* Steps are held to 100 ns, because the default tolerances take 250 ns steps across a pulse
+* and put its peak 35 ns late, and a tighter reltol is no way out: every rejected step rewinds
+* time under d_cosim, which Icarus refuses with a time reversal error. Across the third pulse
+* the corners of vgrid, one every 2 ns, cut the steps further, as 100 ns still puts the peak
+* 2 to 7 ns late.
 tran 10u 3.489m 0 100n
 
 * the baseline must hold still until the burst, or the operating point did not settle

@@ -10,10 +10,9 @@ vtp tp_drive 0 0.2
 rtp tp_drive tp_step 1k
 xch vdd 0 in iref tp_step strobe leak_en pre_out sh_out channel
 
-* port loads at their stated limits
-cpre pre_out 0 0.5p
-rpre pre_out 0 10meg
-csh sh_out 0 5p
-rsh sh_out 0 1meg
-
-.nodeset v(in)=0.3 v(pre_out)=0.7 v(xch.xcore.xrc_ncp)=0.35 v(xch.xcore.xrc_ncs)=1.45
+* port loads at their stated limits, or none with port_load=0
+.param port_load=1
+cpre pre_out 0 {0.5p * port_load}
+rpre pre_out 0 {port_load > 0 ? 10meg : 1e15}
+csh sh_out 0 {5p * port_load}
+rsh sh_out 0 {port_load > 0 ? 1meg : 1e15}

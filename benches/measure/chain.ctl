@@ -45,30 +45,59 @@ if t_first > 0.1u
   end
 end
 
-* the third pulse, its peak placed on a parabola through the highest sample and its neighbours
+* The third pulse's peak is the midpoint of the two crossings of a level 0.05% of its height
+* below the top. A parabola through the highest sample and its neighbours is no good once the
+* steps are short, because those samples then differ by the solver's noise alone.
 if seen = 3 and strobes = 3
-  let t_top = -1
-  meas tran t_top max_at v(sh_out) from=$&t_edge to=$&window_end
-  * meas rounds t_top to its printed digits, so the nearest sample is taken
-  let index = floor(mean(time lt t_top) * length(time) + 0.5)
-  if index > 0 and index < length(time)
-    if t_top - time[index - 1] < time[index] - t_top
-      let index = index - 1
-    end
-  end
-  if t_top > t_edge and index > 0 and index < length(time) - 1
+  let level = top - 5e-4 * (top - base)
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when v(sh_out)=$&level rise=1 from=$&t_edge to=$&window_end
+  meas tran t_fall when v(sh_out)=$&level fall=1 from=$&t_edge to=$&window_end
+  if t_rise > t_edge and t_fall > t_rise
+    * steps across the top, which must be short for the crossings to be read to 1 ns
+    let last = length(time) - 1
+    let step = time[1,last] - time[0,last - 1]
+    let across = (time[1,last] gt t_rise - 5n) * (time[0,last - 1] lt t_fall + 5n)
+    let step_ns = vecmax(step * across) * 1e9
+
+    * meas rounds its times to its printed digits, so each crossing is placed again between
+    * the two samples around it
     let shaped = v(sh_out)
-    let dt_before = time[index - 1] - time[index]
-    let dt_after = time[index + 1] - time[index]
-    let dv_before = shaped[index - 1] - shaped[index]
-    let dv_after = shaped[index + 1] - shaped[index]
-    let curvature = dv_before * dt_after - dv_after * dt_before
-    if dv_before <= 0 and dv_after <= 0 and curvature < 0
-      let offset = (dv_before * dt_after * dt_after - dv_after * dt_before * dt_before) / (2 * curvature)
-      let peak_us = (time[index] + offset - t_edge) * 1e6
-      let amp_mv = (top - base) * 1e3
-      echo "peak_us = $&peak_us"
-      echo "amp_mv = $&amp_mv"
+    let crossing = vector(2)
+    let crossing[0] = -1
+    let crossing[1] = -1
+    let k = 0
+    while k < 2
+      let start = t_rise - 5n
+      if k = 1
+        let start = max(crossing[0], t_fall - 5n)
+      end
+      let index = floor(mean(time lt start) * length(time) + 0.5)
+      let tries = 0
+      while crossing[k] < 0 and tries < 200 and index < last
+        let below = shaped[index] - level
+        let after = shaped[index + 1] - level
+        if (k = 0 and below < 0 and after >= 0) or (k = 1 and below >= 0 and after < 0)
+          let crossing[k] = time[index] + below / (below - after) * (time[index + 1] - time[index])
+        end
+        let index = index + 1
+        let tries = tries + 1
+      end
+      let k = k + 1
+    end
+
+    if step_ns > 2.5
+      echo "chain: steps of up to $&step_ns ns across the third pulse, too long to place its peak"
+    else
+      if crossing[0] > t_edge and crossing[1] > crossing[0]
+        let peak_us = (mean(crossing) - t_edge) * 1e6
+        let amp_mv = (top - base) * 1e3
+        echo "peak_us = $&peak_us"
+        echo "amp_mv = $&amp_mv"
+      else
+        echo "chain: the crossings of the third pulse's top were not found between samples"
+      end
     end
   end
 end

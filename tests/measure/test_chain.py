@@ -47,7 +47,7 @@ def smooth(peaks_us, base=0.9):
     return f'bsh sh_out 0 v = {base} + 0.04 * (' + ' + '.join(terms) + ')'
 
 
-def run(shaper, strobe_wave=None, drops_mv=(20, 20, 20), analysis='tran 5n 60u'):
+def run(shaper, strobe_wave=None, drops_mv=(20, 20, 20), analysis='tran 1n 60u 0 1n'):
     circuit = ('vdd vdd 0 1.8\n'
                f'vstrobe strobe 0 {strobe_wave or strobe()}\n'
                f'{shaper}\n'
@@ -71,11 +71,17 @@ class Chain(unittest.TestCase):
         self.assertAlmostEqual(figures['peak_us'], 1.1, delta=0.005)
         self.assertAlmostEqual(figures['amp_mv'], 60, delta=0.2)
 
-    def test_peak_between_coarse_samples(self):
+    def test_known_peak_of_a_smooth_pulse(self):
         for peak_us in (0.93, 1.07):
-            figures, _ = run(smooth((1.0, 1.0, peak_us)), analysis='tran 100n 60u')
-            self.assertAlmostEqual(figures['peak_us'], peak_us, delta=0.005)
-            self.assertAlmostEqual(figures['amp_mv'], 40, delta=0.5)
+            figures, _ = run(smooth((1.0, 1.0, peak_us)))
+            self.assertAlmostEqual(figures['peak_us'], peak_us, delta=0.0005)
+            self.assertAlmostEqual(figures['amp_mv'], 40, delta=0.1)
+
+    def test_coarse_steps_across_the_pulse_print_no_peak(self):
+        figures, failed = run(smooth((1.0, 1.0, 1.0)), analysis='tran 100n 60u 0 100n')
+        self.assertFalse(failed)
+        self.assertEqual(figures['strobes'], 3)
+        self.assertNotIn('peak_us', figures)
 
     def test_missing_or_small_pulse_prints_no_peak(self):
         for pulses in ([(1.0, 40), (1.0, 0), (1.0, 40)],
@@ -102,7 +108,7 @@ class Chain(unittest.TestCase):
             self.assertAlmostEqual(figures['q_fc'], charge_fc, delta=0.02)
 
     def test_two_strobes_print_no_peak(self):
-        figures, _ = run(shaped([(1.0, 40)] * 3), analysis='tran 5n 45u')
+        figures, _ = run(shaped([(1.0, 40)] * 3), analysis='tran 1n 45u 0 1n')
         self.assertEqual(figures['strobes'], 2)
         self.assertNotIn('peak_us', figures)
 
