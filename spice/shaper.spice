@@ -6,10 +6,10 @@ xisolation amp_out sh_out vss shaper_isolation
 .ends shaper
 
 .subckt shaper_network drive inn out vss
-* seg sets both time constants together (0.91 us at tt), cd_side and cs_side set cd and cs
-.param seg=76.7 cd_side=27.085 cs_side=15.574
+* seg sets both time constants together (0.93 us at tt), cd_side and cs_side set cd and cs
+.param seg=77.8 cd_side=27.085 cs_side=15.574
 
-* differentiator, cd 5.94 pf and rd 155 kohm
+* differentiator, cd 5.94 pf and rd 157 kohm
 xcd1 nd drive sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
 xcd2 nd drive sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
 xcd3 nd drive sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
@@ -17,7 +17,7 @@ xcd4 nd drive sky130_fd_pr__cap_mim_m3_1 W={cd_side} L={cd_side} MF=1
 xrd1 nd nr1 vss sky130_fd_pr__res_high_po W=0.35 L={seg}
 xrd2 nr1 inn vss sky130_fd_pr__res_high_po W=0.35 L={seg}
 
-* integrator feedback, cs 0.98 pf and rs 0.93 mohm
+* integrator feedback, cs 0.98 pf and rs 0.94 mohm
 xcs1 inn out sky130_fd_pr__cap_mim_m3_1 W={cs_side} L={cs_side} MF=1
 xcs2 inn out sky130_fd_pr__cap_mim_m3_1 W={cs_side} L={cs_side} MF=1
 xrs1 out ns1 vss sky130_fd_pr__res_high_po W=0.35 L={seg}
