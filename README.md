@@ -84,7 +84,7 @@ Missed, as listed in signoff/pending: pre_out_offset (-3.7 to 8.3 mV against the
 | bias | xschem/bias.sch | constant-gm reference with start-up on 16 um x 16 um units, cascoded current outputs, vbl and vin_ref taps, vsh from a divider over its own diode leg, vbl and vsh filtered near 200 Hz, power-on signal pon |
 | shaper_follower | xschem/shaper_follower.sch | PMOS source follower 240 um / 0.2 um (well on its source) that drives Cd, with a current source whose gate is filtered onto vdd |
 | shaper_ota | xschem/shaper_ota.sch | two-stage Miller amplifier, 40 um / 1 um pair, 16 um / 1.5 um mirror, 0.9 pF and 27 kOhm compensation |
-| shaper | spice/shaper.spice | follower, amplifier, Cd 5.9 pF and Rd 160 kOhm, Rs and Cs of the CR-RC network, output isolation of 3 kOhm |
+| shaper | spice/shaper.spice | follower, amplifier, Cd 5.9 pF and Rd 157 kOhm, Rs and Cs of the CR-RC network, output isolation of 3 kOhm |
 | injector | xschem/injector.sch | transmission gates that switch the plate of the core's Cinj between tp_step and vss, leakage emulator of two mirror units steered into the input or to vss |
 | channel | spice/channel.spice | the analog macro: core, bias, shaper, injector |
 | test_sequencer | rtl/test_sequencer.sv | burst and leakage-emulator sequencer, through the stock OpenROAD flow on sky130_fd_sc_hd by flow/run.sh |
