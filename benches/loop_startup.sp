@@ -39,6 +39,13 @@ rsh sh_out 0 1meg
 * operating point at ss_cold with no leakage falls to the same state through the discharge path
 .nodeset v(xch.xcore.xrc_na)=1.5 v(xch.vin_ref)=0.3 v(xch.xcore.xpre_vin_f)=0.3
 
+* A uic transient starts each node that has a nodeset from that value, which is near the
+* running state, so every nodeset node gets 0 V here, the start of every other node. The
+* operating point ignores .ic, and the bench runs no transient without uic.
+.ic v(in)=0 v(pre_out)=0 v(xch.xcore.xrc_ncp)=0 v(xch.xcore.xrc_ncs)=0
+.ic v(xch.xbias.vp)=0 v(xch.xbias.vn)=0 v(xch.vbl)=0 v(xch.pon)=0
+.ic v(xch.xcore.xrc_na)=0 v(xch.vin_ref)=0 v(xch.xcore.xpre_vin_f)=0
+
 .control
 set num_threads=1
 .endc

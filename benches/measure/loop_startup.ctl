@@ -34,12 +34,23 @@ set vin_f_op = "$&vin_f_op"
 set ramp_settle = -1
 set cycle_settle = -1
 
-* Both runs must end within 10 mV of the running state on pre_out, and within 5 mV on vin_ref
-* and vin_f, which set the input node and so the tail headroom, or no settling time is printed.
+* One transient from a dead supply with every node at 0 V: a ramp of 10 us, 31 ms running,
+* then 10 ms off and a ramp of 1 ms back. Each part must end within 10 mV of the operating
+* point on pre_out, and within 5 mV on vin_ref and vin_f, which set the input node and so the
+* tail headroom, or it prints no settling time.
+alter @vsupply[pwl] = [ 0 0 10u $level 31m $level 31.01m 0 41.01m 0 42.01m $level ]
+tran 20u 72m 0 20u uic
 
-* dead supply ramped in 10 us, no operating point
-alter @vsupply[pwl] = [ 0 0 10u $level ]
-tran 20u 30m 0 20u uic
+* The first sample that uic keeps lies a step after 0 s, with the supply at a few mV. A node
+* hundreds of mV up there was started by a nodeset or an initial condition.
+let start_mv = 1e3 * max(max(abs(v(pre_out)[0]), abs(v(xch.vbl)[0])), max(abs(v(xch.vin_ref)[0]), abs(v(xch.xcore.xpre_vin_f)[0])))
+if start_mv > 50
+  echo "loop_startup: the run starts up to $&start_mv mV off 0 V"
+  quit 1
+end
+let pre_error = abs(v(pre_out) - $pre_op)
+
+* dead supply ramped in 10 us
 let t90 = -1
 let pre_end = -1
 let vin_ref_end = -1
@@ -52,64 +63,51 @@ let pre_off = abs(pre_end - $pre_op) * 1e3
 let vin_ref_off = abs(vin_ref_end - $vin_ref_op) * 1e3
 let vin_f_off = abs(vin_f_end - $vin_f_op) * 1e3
 if t90 = -1 or pre_end = -1 or vin_ref_end = -1 or vin_f_end = -1
-  echo "loop_startup: a measurement of the ramped run failed"
+  echo "loop_startup: a measurement of the ramp failed"
 else
   if pre_off > 10 or vin_ref_off > 5 or vin_f_off > 5
-    echo "loop_startup: the ramped run ends $&pre_off mV off on pre_out, $&vin_ref_off mV on vin_ref and $&vin_f_off mV on vin_f"
+    echo "loop_startup: the ramp ends $&pre_off mV off on pre_out, $&vin_ref_off mV on vin_ref and $&vin_f_off mV on vin_f"
   else
-    let pre_error = abs(v(pre_out) - $pre_op)
-    let error_peak = -1
     let settled = -1
-    meas tran error_peak max pre_error
-    if error_peak < 10m
-      echo "loop_startup: the ramped run never left the running state"
-    else
-      meas tran settled when pre_error=10m cross=last
+    meas tran settled when pre_error=10m cross=last from=0 to=30m
+    if settled > 0
       let settle_ms = max(settled - t90, 0) * 1e3
       echo "ramp_settle_ms = $&settle_ms"
       set ramp_settle = "$&settle_ms"
+    else
+      echo "loop_startup: pre_out never left the running state in the ramp"
     end
   end
 end
 
-* supply cycled from the running state, 10 ms off and a 1 ms ramp back
-alter @vsupply[pwl] = [ 0 $level 1m $level 1.01m 0 11.01m 0 12.01m $level ]
-tran 20u 42m 0 20u
+* supply cycled from the running state that the ramp reached
 let t90 = -1
-let pre_start = -1
 let pre_end = -1
 let vin_ref_end = -1
 let vin_f_end = -1
-meas tran t90 when v(vdd)=$level90 rise=1
-meas tran pre_start find v(pre_out) at=0
-meas tran pre_end find v(pre_out) at=42m
-meas tran vin_ref_end find v(xch.vin_ref) at=42m
-meas tran vin_f_end find v(xch.xcore.xpre_vin_f) at=42m
-let start_off = abs(pre_start - $pre_op) * 1e3
+let error_peak = -1
+meas tran t90 when v(vdd)=$level90 rise=1 from=31m
+meas tran pre_end find v(pre_out) at=72m
+meas tran vin_ref_end find v(xch.vin_ref) at=72m
+meas tran vin_f_end find v(xch.xcore.xpre_vin_f) at=72m
+meas tran error_peak max pre_error from=31m to=72m
 let pre_off = abs(pre_end - $pre_op) * 1e3
 let vin_ref_off = abs(vin_ref_end - $vin_ref_op) * 1e3
 let vin_f_off = abs(vin_f_end - $vin_f_op) * 1e3
-if t90 = -1 or pre_start = -1 or pre_end = -1 or vin_ref_end = -1 or vin_f_end = -1
+if t90 = -1 or pre_end = -1 or vin_ref_end = -1 or vin_f_end = -1 or error_peak = -1
   echo "loop_startup: a measurement of the cycled run failed"
 else
-  if start_off > 1
-    echo "loop_startup: the cycled run starts $&start_off mV off the running state"
+  if pre_off > 10 or vin_ref_off > 5 or vin_f_off > 5
+    echo "loop_startup: the cycled run ends $&pre_off mV off on pre_out, $&vin_ref_off mV on vin_ref and $&vin_f_off mV on vin_f"
   else
-    if pre_off > 10 or vin_ref_off > 5 or vin_f_off > 5
-      echo "loop_startup: the cycled run ends $&pre_off mV off on pre_out, $&vin_ref_off mV on vin_ref and $&vin_f_off mV on vin_f"
+    if error_peak < 10m
+      echo "loop_startup: the cycled run never left the running state"
     else
-      let pre_error = abs(v(pre_out) - $pre_op)
-      let error_peak = -1
       let settled = -1
-      meas tran error_peak max pre_error
-      if error_peak < 10m
-        echo "loop_startup: the cycled run never left the running state"
-      else
-        meas tran settled when pre_error=10m cross=last
-        let settle_ms = max(settled - t90, 0) * 1e3
-        echo "cycle_settle_ms = $&settle_ms"
-        set cycle_settle = "$&settle_ms"
-      end
+      meas tran settled when pre_error=10m cross=last from=31m to=72m
+      let settle_ms = max(settled - t90, 0) * 1e3
+      echo "cycle_settle_ms = $&settle_ms"
+      set cycle_settle = "$&settle_ms"
     end
   end
 end

@@ -5,31 +5,34 @@ from tests.measure.spice_run import run_deck
 
 LEVEL = 1.8
 RAMP_US = 10.0
-CYCLE_DOWN_MS = 1.0
-CYCLE_UP_MS = 11.01
+CYCLE_DOWN_MS = 31.0
+CYCLE_UP_MS = 41.01
 CYCLE_RAMP_MS = 1.0
 FIGURES = {'ramp_settle_ms', 'cycle_settle_ms', 'settle_ms', 'pre_op_v', 'vin_ref_op_v', 'vin_f_op_v'}
 
 
 def channel(tau_ms=2.0, alive_v=1.5, pre_op=0.7, pre_end_offset=0.0, vin_f_tau_ms=None, vin_f_node='xpre_vin_f',
-            supply='vsupply'):
+            supply='vsupply', extra=''):
     # pre_out relaxes from 1.2 V to its running level with tau_ms once the supply is above alive_v;
-    # a capacitor holds that state, so the operating point is the running state and uic is not
+    # a capacitor holds that state, so the operating point is the running state and uic is not.
+    # Every output follows the supply below 0.1 V, so that a dead supply leaves them at 0 V.
+    powered = 'min(v(vdd) / 0.1, 1)'
     vin_f = (f'rvin_f vin_f_drive vin_f {vin_f_tau_ms * 1e6}\ncvin_f vin_f 0 1n\nvvin_f_drive vin_f_drive 0 0.3'
-             if vin_f_tau_ms else 'vvin_f vin_f 0 0.3').replace(' vin_f ', ' ' + vin_f_node + ' ')
+             if vin_f_tau_ms else f'bvin_f vin_f 0 v = 0.3 * {powered}').replace(' vin_f ', ' ' + vin_f_node + ' ')
     lines = {
         'vsupply': f'{supply} supply 0 dc 1.8 pwl(0 0 1 1.8)',
         'rsupply': 'rsupply supply vdd 10',
         'rload': 'rload vdd 0 100k',
         'core': f'.subckt fake_core vdd\n{vin_f}\n.ends',
         'channel': ('.subckt fake_channel vdd pre_out\nxcore vdd fake_core\n'
-                    'vvbl vbl 0 0.7\nvvin_ref vin_ref 0 0.3\n'
+                    f'bvbl vbl 0 v = 0.7 * {powered}\nbvin_ref vin_ref 0 v = 0.3 * {powered}\n'
                     f'balive alive 0 v = v(vdd) > {alive_v} ? 1 : 0\n'
                     f'rstate alive state {tau_ms * 1e6}\ncstate state 0 1n\n'
                     'voffset offset 0 dc 0 pwl(0 0 1u 1)\n'
-                    f'bpre pre_out 0 v = {pre_op} + 0.5 * (1 - v(state)) + {pre_end_offset} * v(offset)\n'
+                    f'bpre pre_out 0 v = ({pre_op} + 0.5 * (1 - v(state)) + {pre_end_offset} * v(offset)) * {powered}\n'
                     '.ends'),
         'xch': 'xch vdd pre_out fake_channel',
+        'extra': extra,
     }
     return run_deck('\n'.join(lines.values()), 'loop_startup.ctl')
 
@@ -91,11 +94,22 @@ class LoopStartup(unittest.TestCase):
         self.assertFalse({'ramp_settle_ms', 'cycle_settle_ms', 'settle_ms'} & set(figures))
 
     def test_slow_filtered_reference_prints_no_figure(self):
-        # vin_f starts from 0 V in the ramp and stays 30 mV low at its end
+        # vin_f starts from 0 V and is still 28 mV low at the end of the ramp, 1 mV at the end of the run
         figures, failed = channel(vin_f_tau_ms=13.0)
         self.assertFalse(failed)
         self.assertNotIn('ramp_settle_ms', figures)
         self.assertNotIn('settle_ms', figures)
+        self.assertIn('cycle_settle_ms', figures)
+
+    def test_start_from_a_nodeset_fails(self):
+        # ngspice starts a uic run from the nodesets, unless an initial condition of 0 V overrides them
+        nodeset = '.nodeset v(xch.xcore.xpre_vin_f)=0.3'
+        figures, failed = channel(vin_f_tau_ms=13.0, extra=nodeset)
+        self.assertTrue(failed)
+        self.assertFalse(FIGURES - {'pre_op_v', 'vin_ref_op_v', 'vin_f_op_v'} & set(figures))
+        figures, failed = channel(vin_f_tau_ms=13.0, extra=nodeset + '\n.ic v(xch.xcore.xpre_vin_f)=0')
+        self.assertFalse(failed)
+        self.assertNotIn('ramp_settle_ms', figures)
         self.assertIn('cycle_settle_ms', figures)
 
     def test_operating_point_off_the_running_state_fails(self):
