@@ -25,25 +25,25 @@ The core (preamplifier, resistance circuit, Cf and Cinj) is drawn in Magic and e
 
 ## Results
 
-The table below was printed by `python3 doc/results_table.py` from the runs of `signoff run signoff/channel.toml` (SIGNOFF OPEN, open only on pre_out_offset and supply_rejection_sh_out, which signoff/pending lists) and `signoff run signoff/core.toml` (SIGNOFF PASS) of 2026-12-23 in CI's clean clone of the channel with the supply, reference, overload and matching repairs. In every row of the channel the core is its extracted netlist (Magic, capacitance only) and the bias block, shaper and injector are their schematics. The rows shaper_inl and model_agreement come from the real-number model, fitted at that corner from block runs of the extracted core and the shaper, each with its bias from the bias block, and compared with a 4 fC run of the whole channel; the sequencer rows come from its RTL in Icarus and from the routed sequencer in OpenSTA. The rows up to sequencer_hold_slack and core_feedback_resistance hold locked limits of the specification; the rows from input_node_level to supply_rejection_sh_out are the project's own. A figure over mismatch stands in the column of the corner where it runs.
+The table below was printed by `python3 doc/results_table.py` from the runs of `signoff run signoff/channel.toml` (SIGNOFF OPEN, open only on pre_out_offset, supply_rejection_sh_out and injector_charge, which signoff/pending lists) and `signoff run signoff/core.toml` (SIGNOFF PASS) of 2026-12-24 in a clean checkout of the channel with the re-centred shaping time, the start-up run from 0 V and the test charge read through the drawn core. In every row of the channel the core is its extracted netlist (Magic, capacitance only) and the bias block, shaper and injector are their schematics. The rows shaper_inl and model_agreement come from the real-number model, fitted at that corner from block runs of the extracted core and the shaper, each with its bias from the bias block, and compared with a 4 fC run of the whole channel; the sequencer rows come from its RTL in Icarus and from the routed sequencer in OpenSTA. The rows up to sequencer_hold_slack and core_feedback_resistance hold locked limits of the specification; the rows from input_node_level to supply_rejection_sh_out are the project's own. A figure over mismatch stands in the column of the corner where it runs.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_passives_low | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| enc | e rms | at most 500 | 340 | 335 | 375 | 315 | 355 | core extracted, other blocks schematic |
-| enc_stretch (stretch) | e rms | at most 350 | 340 | 335 | 375 | 315 | 355 | core extracted, other blocks schematic |
+| enc | e rms | at most 500 | 340 | 334 | 375 | 314 | 354 | core extracted, other blocks schematic |
+| enc_stretch (stretch) | e rms | at most 350 | 340 | 334 | 375 | 314 | 354 | core extracted, other blocks schematic |
 | baseline_shift | mV | at most 10 | 0.528 | 0.875 | 1.2 | 0.475 | 0.576 | core extracted, other blocks schematic |
 | feedback_resistance | MOhm | at least 40, at most 100 | 73.9 | 74 | 79.2 | 71.8 | 79.4 | core extracted, other blocks schematic |
 | resistance_mismatch |  | at most 0.08 | 0.0241 (sigma/mean of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
-| shaper_inl | % | at most 1 | 0.0959 | 0.0866 | 0.0645 | 0.126 | 0.126 | model fitted from block runs, core extracted, other blocks schematic |
+| shaper_inl | % | at most 1 | 0.0969 | 0.0877 | 0.0653 | 0.128 | 0.128 | model fitted from block runs, core extracted, other blocks schematic |
 | preamp_phase_margin | deg | at least 55 | 71.6 | 70.1 | 71 | 72.4 | 74.1 | core extracted, other blocks schematic |
 | supply_power | mW | at most 1 | 0.945 |  |  |  |  | core extracted, other blocks schematic |
-| pulse_peak_time_typical | us | at least 0.95, at most 1.05 | 0.98 |  |  |  |  | core extracted, other blocks schematic |
-| pulse_peak_time | us | at least 0.65, at most 1.35 | 0.98 | 1.19 | 1.23 | 0.761 | 0.742 | core extracted, other blocks schematic |
-| shaper_phase_margin | deg | at least 55 | 63.4 | 58.7 | 64.3 | 64.7 | 66.9 | core extracted, other blocks schematic |
+| pulse_peak_time_typical | us | at least 0.95, at most 1.05 | 0.99 |  |  |  |  | core extracted, other blocks schematic |
+| pulse_peak_time | us | at least 0.65, at most 1.35 | 0.99 | 1.21 | 1.24 | 0.768 | 0.749 | core extracted, other blocks schematic |
+| shaper_phase_margin | deg | at least 55 | 63.3 | 58.7 | 64.3 | 64.7 | 66.9 | core extracted, other blocks schematic |
 | leakage_loop_damping |  | at least 1 | 1.39 | 1.31 | 1.37 | 1.39 | 1.45 | core extracted, other blocks schematic |
 | bias_startup | us | at most 20 | 5.78 | 6.3 | 6.35 | 5.16 | 5.37 | core extracted, other blocks schematic |
-| baseline_startup | ms | at most 20 | 3.64 to 5.29 (ileak=0 and ileak=2n) | 4.88 to 7.12 (ileak=0 and ileak=2n) | 3.55 to 6.11 (ileak=0 and ileak=2n) | 4.08 to 5.49 (ileak=0 and ileak=2n) | 3.24 to 5.05 (ileak=0 and ileak=2n) | core extracted, other blocks schematic |
-| model_agreement | % | at most 5 | 0.0837 | 0.278 | 0.158 | 0.107 | 0.673 | model fitted from block runs, core extracted, other blocks schematic |
+| baseline_startup | ms | at most 20 | 4.5 to 8.07 (ileak=0 and ileak=2n) | 5.57 to 9.47 (ileak=0 and ileak=2n) | 4.87 to 8.13 (ileak=0 and ileak=2n) | 4.77 to 7.72 (ileak=0 and ileak=2n) | 3.78 to 7.35 (ileak=0 and ileak=2n) | core extracted, other blocks schematic |
+| model_agreement | % | at most 5 | 0.104 | 0.298 | 0.178 | 0.0883 | 0.658 | model fitted from block runs, core extracted, other blocks schematic |
 | sequencer_bench |  | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | sequencer_reset |  | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | sequencer_route |  | at most 0 | 0 |  |  |  |  | routed sequencer in OpenSTA |
@@ -53,26 +53,28 @@ The table below was printed by `python3 doc/results_table.py` from the runs of `
 | tail_headroom | V | at least 0.2 | 0.541 | 0.393 | 0.522 | 0.586 | 0.486 | core extracted, other blocks schematic |
 | m4_headroom | V | at least 0.15 | 0.351 | 0.231 | 0.356 | 0.373 | 0.341 | core extracted, other blocks schematic |
 | cp_rule |  | at least 1 | 1.36 | 1.22 | 1.43 | 1.33 | 1.6 | core extracted, other blocks schematic |
-| baseline_shift_mismatch | mV | at most 10 |  | 0.0261 to 1.02 (30 samples) |  |  |  | core extracted, other blocks schematic |
+| baseline_shift_mismatch | mV | at most 10 |  | 0.0261 to 1.03 (30 samples) |  |  |  | core extracted, other blocks schematic |
 | saturation_margin | V | at least 0 | 0.0607 | 0.0646 | 0.0654 | 0.0568 | 0.0624 | core extracted, other blocks schematic |
 | saturation_margin_low | V | at least 0 | 0.0587 | 0.064 | 0.0639 | 0.0543 | 0.0575 | core extracted, other blocks schematic |
 | feedback_resistance_reference | MOhm | at least 40, at most 100 | 62.4 to 91.1 (iref=0.8n and iref=1.2n) | 62.7 to 90.7 (iref=0.8n and iref=1.2n) | 66.6 to 98 (iref=0.8n and iref=1.2n) | 60.9 to 88 (iref=0.8n and iref=1.2n) | 66.8 to 98.3 (iref=0.8n and iref=1.2n) | core extracted, other blocks schematic |
-| baseline_shift_reference | mV | at most 10 | 0.342 to 0.935 (iref=0.8n and iref=1.2n) | 0.406 to 3.54 (iref=0.8n and iref=1.2n) | 0.711 to 2.81 (iref=0.8n and iref=1.2n) | 0.421 to 0.484 (iref=0.8n and iref=1.2n) | 0.475 to 0.665 (iref=0.8n and iref=1.2n) | core extracted, other blocks schematic |
-| overload_overshoot | mV | at most 100 | 27.9 to 72.8 (ileak=0 and ileak=2n) | 29.5 to 76.4 (ileak=0 and ileak=2n) |  |  |  | core extracted, other blocks schematic |
-| overload_recovery | ms | at most 1.5 | 0.292 to 0.452 (ileak=0 and ileak=2n) | 0.321 to 0.512 (ileak=0 and ileak=2n) |  |  |  | core extracted, other blocks schematic |
+| baseline_shift_reference | mV | at most 10 | 0.342 to 0.449 (iref=0.8n and iref=1.2n) | 0.406 to 3.54 (iref=0.8n and iref=1.2n) | 0.711 to 2.81 (iref=0.8n and iref=1.2n) | 0.421 to 0.484 (iref=0.8n and iref=1.2n) | 0.475 to 0.665 (iref=0.8n and iref=1.2n) | core extracted, other blocks schematic |
+| overload_overshoot | mV | at most 100 | 27.9 to 72.4 (ileak=0 and ileak=2n) | 29.5 to 76.5 (ileak=0 and ileak=2n) |  |  |  | core extracted, other blocks schematic |
+| overload_recovery | ms | at most 1.5 | 0.291 to 0.454 (ileak=0 and ileak=2n) | 0.323 to 0.516 (ileak=0 and ileak=2n) |  |  |  | core extracted, other blocks schematic |
 | fold_branch_spread |  | at most 0.1666 |  | 0.118 (sigma/mean of 30 samples) |  |  |  | core extracted, other blocks schematic |
+| pulse_peak_time_typical_unloaded | us | at least 0.95, at most 1.05 | 0.963 (port_load=0) |  |  |  |  | core extracted, other blocks schematic |
+| pulse_peak_time_unloaded | us | at least 0.65, at most 1.35 | 0.963 (port_load=0) | 1.18 (port_load=0) | 1.22 (port_load=0) | 0.744 (port_load=0) | 0.725 (port_load=0) | core extracted, other blocks schematic |
 | test_charge | fC | at least 3.8, at most 4.2 | 4.04 | 4.04 | 4.04 | 4.05 | 4.01 | core extracted, other blocks schematic |
-| injector_charge | fC | at least 3.2, at most 4.8 | 3.99 | 4.73 | 4.73 | 3.34 | 3.34 | core extracted, other blocks schematic |
+| injector_charge | fC | at least 3.2, at most 4.8 | 4.36 | 5.1 | 5.1 | 3.71 | 3.71 | core extracted, other blocks schematic |
 | leakage_emulator_on | nA | at least 1.6, at most 2.4 | 2.04 | 1.99 | 2.05 | 2.05 | 2.05 | core extracted, other blocks schematic |
 | leakage_emulator_off | pA | at most 50 | 1.54 | 1.42 | 1.49 | 1.67 | 1.49 | core extracted, other blocks schematic |
-| detector_gain_change | % | at most 3 | 0.402 | 0.422 | 0.193 | 0.528 | 0.336 | core extracted, other blocks schematic |
+| detector_gain_change | % | at most 3 | 0.405 | 0.425 | 0.196 | 0.53 | 0.333 | core extracted, other blocks schematic |
 | pre_out_offset | mV | at least -5, at most 5 | -3.66 to 8.27 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
 | sh_out_offset | mV | at least -10, at most 10 | -4.43 to 3.86 (3sigma of 30 samples) |  |  |  |  | core extracted, other blocks schematic |
 | supply_rejection_pre_out | dB | at most -20 | -22.7 | -22.8 | -23.2 | -22 | -21.9 | core extracted, other blocks schematic |
-| supply_rejection_sh_out | dB | at most -20 | -17.9 | -18.9 | -19.3 | -17.6 | -18.4 | core extracted, other blocks schematic |
+| supply_rejection_sh_out | dB | at most -20 | -17.8 | -18.8 | -19.3 | -17.5 | -18.3 | core extracted, other blocks schematic |
 | core_feedback_resistance | MOhm | at least 40, at most 100 | 69.1 | 70.6 | 74.5 | 66.5 | 74.5 | core extracted |
 
-Missed, as listed in signoff/pending: pre_out_offset (-3.7 to 8.3 mV against the project's own 5 mV) and supply_rejection_sh_out (-17.6 to -19.3 dB against the project's own -20 dB), each out of reach after three attempts recorded in signoff/attempts and doc/design_notes.rst, and the stretch goal of 350 e (375 e at ss_hot, 355 e at ss_hot_passives_low). The datasheet, doc/datasheet.rst, gives every row with its least and greatest figure, the model's parameters at each corner, the supply rejection, the test mode and the main curves.
+Missed, as listed in signoff/pending: pre_out_offset (-3.7 to 8.3 mV against the project's own 5 mV) and supply_rejection_sh_out (-17.5 to -19.3 dB against the project's own -20 dB), each out of reach after three attempts recorded in signoff/attempts and doc/design_notes.rst, injector_charge (3.71 to 5.10 fC through the drawn Cinj against the project's own 3.2 to 4.8 fC, while the Cinj to Cf ratio of test_charge holds), and the stretch goal of 350 e (375 e at ss_hot, 354 e at ss_hot_passives_low). The datasheet, doc/datasheet.rst, gives every row with its least and greatest figure, the model's parameters at each corner, the supply rejection, the test mode and the main curves.
 
 ## Blocks
 
@@ -107,7 +109,7 @@ Missed, as listed in signoff/pending: pre_out_offset (-3.7 to 8.3 mV against the
 | sh_out | analog out | shaper output, baseline vsh (0.9 V), rises for charge into in. Load from none to 5 pF and at least 1 MOhm |
 | busy | digital out | a burst or a settling wait is in progress |
 
-The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles. From a dead supply, and after a power cycle of 10 ms, pre_out settles to within 10 mV of its baseline in 3.2 to 7.1 ms at the five corners with 0 or 2 nA of leakage (row baseline_startup, signoff run of 2026-12-23).
+The leakage emulator sources 2 x iref into in, as detector leakage does, because the compensation loop can remove at most iref from the input. After every reset, and for 2^15 clk after leak_en falls, the sequencer holds busy high while the baseline settles. From a dead supply, with every node at 0 V, pre_out settles to within 10 mV of its baseline in 3.8 to 9.5 ms at the five corners with 0 or 2 nA of leakage, and in 2.6 to 7.1 ms after a power cycle of 10 ms (row baseline_startup, signoff run of 2026-12-24). The sequencer's post-reset wait of 2^15 clk ends before that, so a tester must wait 9.5 ms after power-up before it trusts the baseline. Mismatch samples were not run for this figure.
 
 ## Sign-off
 
