@@ -35,7 +35,7 @@ save vdd strobe pre_out sh_out
 * and put its peak 35 ns late, and a tighter reltol is no way out: every rejected step rewinds
 * time under d_cosim, which Icarus refuses with a time reversal error. Across the third pulse
 * the corners of vgrid, one every 2 ns, cut the steps further, as 100 ns still puts the peak
-* 2 to 7 ns late.
+* about 2 ns late.
 tran 10u 3.489m 0 100n
 
 * the baseline must hold still until the burst, or the operating point did not settle

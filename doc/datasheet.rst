@@ -50,7 +50,7 @@ busy                 output     high while a burst or a settling wait is in prog
 Operation
 ---------
 
-A charge Q that flows into in moves pre_out down by Q/Cf (4.8 mV/fC at tt with the port load, from the model bench's fit of Cf in the sign-off run of 2026-12-23) within about 0.1 us. The resistance circuit then discharges Cf with an effective resistance Rf of about 70 MOhm, so pre_out returns to vbl with a time constant near 14 us, and the leakage loop pulls the small undershoot back over a few milliseconds. The shaper turns the step into a pulse at sh_out that peaks 0.99 us after the charge at about 9.3 mV/fC at tt and swings about 12% of its peak below the baseline (plot_pulses, 2026-12-24). With no load on pre_out and sh_out the chain peaks 27 ns earlier, at 0.963 us at tt (row pulse_peak_time_typical_unloaded). Detector leakage up to 2 nA is taken out of in by M8 of the resistance circuit, whose gate the loop sets on Cp. After the leakage steps from 0 to 2 nA, pre_out falls to 0.30 to 0.40 V, where the discharge path carries the part of the leakage that M8 does not yet sink, and it is back within 1 mV of its final level 0.54 to 0.90 ms after the step (baseline bench at tt, ss_hot and ss_cold, make plots, 2026-12-23).
+A charge Q that flows into in moves pre_out down by Q/Cf (4.8 mV/fC at tt with the port load, from the model bench's fit of Cf in the sign-off run of 2026-12-24) within about 0.1 us. The resistance circuit then discharges Cf with an effective resistance Rf of about 70 MOhm, so pre_out returns to vbl with a time constant near 14 us, and the leakage loop pulls the small undershoot back over a few milliseconds. The shaper turns the step into a pulse at sh_out that peaks 0.99 us after the charge at about 9.3 mV/fC at tt and swings about 12% of its peak below the baseline (plot_pulses, 2026-12-24). With no load on pre_out and sh_out the chain peaks 27 ns earlier, at 0.963 us at tt (row pulse_peak_time_typical_unloaded). Detector leakage up to 2 nA is taken out of in by M8 of the resistance circuit, whose gate the loop sets on Cp. After the leakage steps from 0 to 2 nA, pre_out falls to 0.30 to 0.40 V, where the discharge path carries the part of the leakage that M8 does not yet sink, and it is back within 1 mV of its final level 0.54 to 0.90 ms after the step (baseline bench at tt, ss_hot and ss_cold, make plots, 2026-12-23).
 
 The peak of the small-signal transimpedance equals Rf. The resistance circuit can take at most iref more than the leakage out of in, so pre_out recovers from a charge of some tens of fC at about iref/Cf, 5 mV/us, and saturates low, 280 to 375 mV below its baseline, for a charge above about 60 fC (model bench's large-signal runs and make linearity, 2026-12-23). Once pre_out is beyond the settling aid's trip, a discharge path mirrors the aid's sense current out of in and removes a large charge within some 15 us, so the leakage loop does not wind up (see Power-up and overload). A charge of the other sign (out of in) is discharged by the resistance circuit alone.
 
